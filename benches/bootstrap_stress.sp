@@ -57,7 +57,7 @@ xcomp    top    vss cparasitic c=10f
 .control
 set num_threads=1
 save vin top vdd xsw.gate xsw.ctop xsw.cbot xsw.pgate
-tran 0.05n 3400n 0 0.5n
+tran 0.05n 3400n 0 0.4937n
 
 let vgs = abs(v(xsw.gate) - v(vin))
 let vgd = abs(v(xsw.gate) - v(top))

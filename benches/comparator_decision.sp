@@ -6,6 +6,10 @@
 .param trip  = 0
 .param timed = 0
 
+* The latch stays a schematic. A configuration that lists it drops this
+* copy; the drawn comparator's own configuration keeps it.
+.include $ROOT/build/xschem/sar_comp_latch.spice
+
 * ------------------------------------------------------------------------
 * Supply, clock and controls
 * ------------------------------------------------------------------------
@@ -77,7 +81,7 @@ set t_read = 21.625n
 set low = -0.1024
 alterparam vdiff = $low
 reset
-tran 20p 22n 0 20p
+tran 20p 22n 0 19.37p
 meas tran decision_low find v(decision) at=$t_read
 let low_ok = decision_low lt v(vdd)[0] / 2
 set low_ok = $&low_ok
@@ -85,7 +89,7 @@ set low_ok = $&low_ok
 set high = 0.1024
 alterparam vdiff = $high
 reset
-tran 20p 22n 0 20p
+tran 20p 22n 0 19.37p
 meas tran decision_high find v(decision) at=$t_read
 let high_ok = decision_high gt v(vdd)[0] / 2
 set high_ok = $&high_ok
@@ -96,7 +100,7 @@ if $low_ok and $high_ok
     set middle = $&middle
     alterparam vdiff = $middle
     reset
-    tran 20p 22n 0 20p
+    tran 20p 22n 0 19.37p
     meas tran decision_middle find v(decision) at=$t_read
     let resolved_high = decision_middle gt v(vdd)[0] / 2
     if resolved_high
@@ -114,7 +118,7 @@ if $low_ok and $high_ok
   alterparam trip = $trip
   alterparam timed = 1
   reset
-  tran 20p 120n 0 20p
+  tran 20p 120n 0 19.37p
   let half = v(vdd)[0] / 2
 
   * decision must be low before the rising case and high before the falling one

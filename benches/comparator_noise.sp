@@ -111,7 +111,7 @@ alter lhold_fn = 1n
 alter lhold_lp = 1n
 alter lhold_ln = 1n
 save v(vdd) v(eval_f) v(eval_l) v(xcmp_f.di_p) v(xcmp_f.di_n) v(xcmp_l.di_p) v(xcmp_l.di_n)
-tran 5p 125n
+tran 5p 125n 0 4.937p
 let di_f = (v(xcmp_f.di_p) + v(xcmp_f.di_n)) / 2
 let di_l = (v(xcmp_l.di_p) + v(xcmp_l.di_n)) / 2
 

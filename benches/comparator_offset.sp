@@ -4,19 +4,28 @@
 
 .param vdiff = 0
 
+* Fast mode by default. A low-noise run sets lownoise_level = 1, the
+* 8 MHz clock and a later read. The read and stop times reach .control
+* through .csparam.
+.param lownoise_level = 0
+.param clock_period   = 31.25n
+.param read_delay     = 6n
+.csparam t_read = {clock_period/2 + read_delay}
+.csparam t_stop = {clock_period/2 + read_delay + 0.375n}
+
 * ------------------------------------------------------------------------
 * Supply, clock and controls
 * ------------------------------------------------------------------------
 vdd      vdd          0  {vdd}
 vss      vss          0  0
 
-* 32 MHz, first evaluation edge (clk falling, 50%) at 15.625 ns
-vclk     clk_drive    0  pulse({vdd} 0 15.5n 0.25n 0.25n 15.375n 31.25n)
+* First evaluation edge (clk falling, 50%) half a period in, 15.625 ns at 32 MHz
+vclk     clk_drive    0  pulse({vdd} 0 {clock_period/2 - 0.125n} 0.25n 0.25n {clock_period/2 - 0.25n} {clock_period})
 rclk     clk_drive    clk  50
 
 ven      en_drive     0  {vdd}
 ren      en_drive     comp_en  200
-vmode    mode_drive   0  0
+vmode    mode_drive   0  {lownoise_level * vdd}
 rmode    mode_drive   lownoise  200
 
 * ------------------------------------------------------------------------
@@ -51,18 +60,19 @@ xwire_outn   outn   vss  cparasitic c=2f
 * ------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------
-* One decision per step, read 6 ns after the evaluation edge. The window
-* of +/-102.4 mV is halved 12 times, to 0.05 mV. Bounds are kept in shell
-* variables because every tran starts a new plot.
+* One decision per step, read read_delay after the evaluation edge. The
+* window of +/-102.4 mV is halved 12 times, to 0.05 mV. Bounds are kept in
+* shell variables because every tran starts a new plot.
 .control
 set num_threads=1
 save v(decision) v(vdd)
-set t_read = 21.625n
+set t_read = "$&t_read"
+set t_stop = "$&t_stop"
 
 set low = -0.1024
 alterparam vdiff = $low
 reset
-tran 20p 22n 0 20p
+tran 20p $t_stop 0 19.37p
 meas tran decision_low find v(decision) at=$t_read
 let low_ok = decision_low lt v(vdd)[0] / 2
 set low_ok = $&low_ok
@@ -70,7 +80,7 @@ set low_ok = $&low_ok
 set high = 0.1024
 alterparam vdiff = $high
 reset
-tran 20p 22n 0 20p
+tran 20p $t_stop 0 19.37p
 meas tran decision_high find v(decision) at=$t_read
 let high_ok = decision_high gt v(vdd)[0] / 2
 set high_ok = $&high_ok
@@ -81,7 +91,7 @@ if $low_ok and $high_ok
     set middle = $&middle
     alterparam vdiff = $middle
     reset
-    tran 20p 22n 0 20p
+    tran 20p $t_stop 0 19.37p
     meas tran decision_middle find v(decision) at=$t_read
     let resolved_high = decision_middle gt v(vdd)[0] / 2
     if resolved_high

@@ -45,15 +45,17 @@ vinn_src vinn_drive 0 pwl(0 0.9597656
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(valid) v(vinp_drive) v(vinn_drive)
+save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(valid) v(vinp_drive) v(vinn_drive)
 + v(xadc.top_p) v(xadc.top_n)
 + v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0)
-* Steps capped at 0.2 ns: larger steps are rejected at every clock edge
-* and run slower, smaller ones add nothing to the codes. Every node starts
+* Steps capped just under 0.2 ns: larger steps are rejected at every clock
+* edge and run slower, smaller ones add nothing to the codes. A cap that
+* divides the edge times evenly can land a step a few ULPs short of a
+* clock corner, where ngspice stops on a timestep too small. Every node starts
 * at 0 V as at power-up (uic), because the operating point of the
 * unpowered macro does not converge at the slow corner.
-tran 0.05n 4100n 0 0.2n uic
+tran 0.05n 4100n 0 0.1937n uic
 compose starts start=78.125e-9 step=500e-9 lin=8
 let periods = 0*starts + 31.25e-9
 .endc

@@ -9,67 +9,66 @@
 * ------------------------------------------------------------------------
 * Clock, 32 MHz, 8 MHz, 32 MHz, through the source's 50 ohm
 * ------------------------------------------------------------------------
-* Two conversions at 32 MHz, four at 8 MHz, two at 32 MHz. The generator
+* Two conversions at 32 MHz, two at 8 MHz, four at 32 MHz. The generator
 * hands over between its oscillators 10 ns before the first edge of the
 * next conversion, while both are low, so the change falls in cycle 15.
+* The 8 MHz oscillator leads by 0.125 ns, so no two source corners meet.
 vfast_a  fast_a 0 pulse(0 {vdd} 15.5n 0.25n 0.25n 15.375n 31.25n)
 vslow    slow   0 pulse(0 {vdd} 1077.875n 0.25n 0.25n 62.375n 125n)
-vfast_b  fast_b 0 pulse(0 {vdd} 9077.875n 0.25n 0.25n 15.375n 31.25n)
+vfast_b  fast_b 0 pulse(0 {vdd} 5077.875n 0.25n 0.25n 15.375n 31.25n)
 bclk     clk_drive 0 v = v(fast_a)*(time < 1068.125n)
-+                      + v(slow)*(time >= 1068.125n)*(time < 9068.125n)
-+                      + v(fast_b)*(time >= 9068.125n)
++                      + v(slow)*(time >= 1068.125n)*(time < 5068.125n)
++                      + v(fast_b)*(time >= 5068.125n)
 rclk     clk_drive clk 50
 
 * ------------------------------------------------------------------------
 * Mode
 * ------------------------------------------------------------------------
-* lownoise changes 2 ns after the edge that starts cycle 15 of the second
-* and sixth conversions, as from a register on the same clock. A change
-* 20 ns into cycle 15 stopped the sixth conversion on a timestep too small.
-vmode    mode_drive 0 pwl(0 0 1048.75n 0 1049.25n {vdd}
-+                          8954.875n {vdd} 8955.375n 0)
+* lownoise changes 20 ns into cycle 15 of the second and fourth
+* conversions.
+vmode    mode_drive 0 pwl(0 0 1066.625n 0 1067.125n {vdd}
++                          4972.875n {vdd} 4973.375n 0)
 rmode    mode_drive lownoise 200
 
 * ------------------------------------------------------------------------
 * Input, eight code centres over 90% of full scale, 500 ohm per side
 * ------------------------------------------------------------------------
 * Codes 51, 972, 182, 841, 314, 709, 446 and 577 in that order; the
-* third to sixth are converted in low-noise mode. Each input changes in
+* third and fourth are converted in low-noise mode. Each input changes in
 * the middle of the previous conversion, after its sample has been taken.
 vinp_src vinp_drive 0 pwl(0 0.2402344
 + 328.125n 0.2402344 330.125n 0.9597656
 + 828.125n 0.9597656 830.125n 0.3425781
 + 2078.125n 0.3425781 2080.125n 0.8574219
 + 4078.125n 0.8574219 4080.125n 0.4457031
-+ 6078.125n 0.4457031 6080.125n 0.7542969
-+ 8078.125n 0.7542969 8080.125n 0.5488281
-+ 9328.125n 0.5488281 9330.125n 0.6511719)
++ 5328.125n 0.4457031 5330.125n 0.7542969
++ 5828.125n 0.7542969 5830.125n 0.5488281
++ 6328.125n 0.5488281 6330.125n 0.6511719)
 vinn_src vinn_drive 0 pwl(0 0.9597656
 + 328.125n 0.9597656 330.125n 0.2402344
 + 828.125n 0.2402344 830.125n 0.8574219
 + 2078.125n 0.8574219 2080.125n 0.3425781
 + 4078.125n 0.3425781 4080.125n 0.7542969
-+ 6078.125n 0.7542969 6080.125n 0.4457031
-+ 8078.125n 0.4457031 8080.125n 0.6511719
-+ 9328.125n 0.6511719 9330.125n 0.5488281)
++ 5328.125n 0.7542969 5330.125n 0.4457031
++ 5828.125n 0.4457031 5830.125n 0.6511719
++ 6328.125n 0.6511719 6330.125n 0.5488281)
 
 .include $ROOT/benches/converter.inc
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(valid) v(vinp_drive) v(vinn_drive)
+save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(valid) v(vinp_drive) v(vinn_drive)
 + v(xadc.top_p) v(xadc.top_n)
 + v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0)
-* Steps capped at 0.2 ns: larger steps are rejected at every clock edge
-* and run slower, smaller ones add nothing to the codes. Every node starts
+* Steps capped just under 0.2 ns, as in convert_fast. Every node starts
 * at 0 V as at power-up (uic), because the operating point of the
 * unpowered macro does not converge at the slow corner.
-tran 0.05n 10100n 0 0.2n uic
+tran 0.05n 7100n 0 0.1937n uic
 compose starts values 78.125e-9 578.125e-9 1078.125e-9 3078.125e-9
-+ 5078.125e-9 7078.125e-9 9078.125e-9 9578.125e-9
++ 5078.125e-9 5578.125e-9 6078.125e-9 6578.125e-9
 compose periods values 31.25e-9 31.25e-9 125e-9 125e-9
-+ 125e-9 125e-9 31.25e-9 31.25e-9
++ 31.25e-9 31.25e-9 31.25e-9 31.25e-9
 .endc
 
 .include $ROOT/benches/convert_records.inc

@@ -53,4 +53,15 @@ let tbegin = starts[0]
 meas tran idd_mean avg i(vdd) from=$&tbegin to=$&tend
 let idd_ua = -1e6*idd_mean
 print idd_ua
+
+* Mean current delivered by each reference over the same conversions
+meas tran irefp_mean avg i(vrefp) from=$&tbegin to=$&tend
+meas tran irefn_mean avg i(vrefn) from=$&tbegin to=$&tend
+meas tran icm_mean   avg i(vcm)   from=$&tbegin to=$&tend
+let vrefp_ua = -1e6*irefp_mean
+let vrefn_ua = -1e6*irefn_mean
+let vcm_ua   = -1e6*icm_mean
+print vrefp_ua
+print vrefn_ua
+print vcm_ua
 .endc

@@ -51,7 +51,7 @@ xcomp_n  top_n  vss cparasitic c=10f
 .control
 set num_threads=1
 save top_p top_n
-tran 0.05n 460n 0 0.25n
+tran 0.05n 460n 0 0.2437n
 
 let vdiff = v(top_p) - v(top_n)
 meas tran vd_before find vdiff at=149n

@@ -22,7 +22,10 @@ The low-noise mode raises the integration capacitance and lowers the tail
 current. Each integration node carries a fixed cap_cmim and a second
 cap_cmim whose bottom plate is tied to vss by an NMOS switch driven by
 lownoise. The switch sits at the bottom plate, so it has its full gate drive
-at every level of di. The tail is split into a long, weak device clocked by
+at every level of di. In fast mode two series PMOS (Mequal, gated by
+lownoise and eval) short the switched capacitor in reset, so its bottom
+plate starts each evaluation at di and follows it down inside the rails
+instead of floating below vss. The tail is split into a long, weak device clocked by
 eval in both modes and a stronger device clocked by eval_fast, which a NOR
 of evalb and lownoise generates inside the cell.
 
@@ -31,11 +34,10 @@ buffers it into eval and evalb. A NOR latch holds the decision. outp sets it,
 outn clears it, and both outputs low in reset hold it. decision is driven by
 an inverter and loaded with 3 fF of wire.
 
-Both schematics and both symbols are typed out by scripts beside them in
-xschem/ (make_sar_comparator.py, make_sar_comp_latch.py and make_symbols.py,
-with the shared writer schematic_writer.py). Each generated file says so in
-its first text. A size or a connection is changed in the script, which is
-then rerun before `make netlists`.
+Both cells are xschem schematics drawn with wires, with the reason for
+each size beside its device, and are their own sources. sar_comparator is
+also drawn in Magic by layout/sar_comparator.tcl (section 5), and every
+bench simulates its extracted netlist.
 
 2 Device sizes
 ==============
@@ -54,18 +56,20 @@ Mreset_p, Mreset_n     2         0.4       second-stage input, di trip near 0.45
 Mtail_latch            2         0.13      decision in 2.1 ns at the slow corner
 Mlatch (N / P)         1 / 2     0.26      latch pair, W and L doubled for offset
 Mlow_p, Mlow_n         1         0.13      bottom-plate switch
+Mequal (4 PMOS)        0.5       0.13      shorts Clow in the 15 ns fast reset
 Cint_p, Cint_n         3         3         fixed integration capacitor, 14 fF
 Clow_p, Clow_n         4.4       4.4       low-noise addition, 30 fF
 =====================  ========  ========  ==========================================
 
-Wire loads of 2 fF are placed on di_p and di_n and 1 fF on outp and outn
-inside the cell.
+The cell carries no wire loads of its own. Its wiring comes from the
+extraction of its layout (81 fF in all, 12.2 fF on each of di_p and di_n).
 
 3 Integration capacitance
 =========================
 
-C_int was read from an AC probe on di_p in the evaluation state, with di_n
-held at the same level, so it contains the junctions, the overlap
+C_int was read on the schematic of the first circuit, with 2 fF of wire
+load on each integration node and before Mequal was added, from an AC probe
+on di_p in the evaluation state, with di_n held at the same level, so it contains the junctions, the overlap
 capacitance and the gate of the second-stage device. The table gives C_int
 per side at two levels of di.
 
@@ -85,59 +89,74 @@ fast       low-noise    61.3                55.0
 
 The benches run the comparator with sar_comp_latch, a 32 MHz clock through
 50 ohm with 0.25 ns edges, and inputs through 500 ohm onto 3.2 pF of cap_cmim
-per side at a common mode of 0.6 V. Both benches use fast mode. Every figure
-below comes from the schematic netlists with their estimated wire loads. The
-comparator layout has not been drawn, so no figure is extracted yet,
-although the specification states offset and decision time on the extracted
-comparator.
+per side at a common mode of 0.6 V. The figures below come from the CI
+sign-off run of the drawn comparator, on its extracted netlist, with the
+latch as a schematic.
 
-4.1 Decision time
------------------
+=============================  ==========  ==========  ==========  ========
+Figure                         typical     slow        fast        Limit
+=============================  ==========  ==========  ==========  ========
+decision time at 1 mV (ns)                 2.47                    6
+offset sigma, 30 samples (mV)  2.61        2.62        2.74        5
+noise, low-noise mode (uV)     132         118         153         250
+noise, fast mode (uV)          180         158         207         450
+low-noise over fast noise      0.735       0.744       0.739       0.8
+lowest switched plate (V)      -0.009      -0.011      -0.005      -0.1
+=============================  ==========  ==========  ==========  ========
 
 The decision time is measured from the clk falling edge at 50% to decision
 at vdd/2, with 1 mV beyond the trip point after a decision of the other sign
 (50 mV), and the worse of the two signs is reported. The trip point is found
-first by the same bisection as the offset bench, without mismatch. One run
-of comparator_decision at each corner gave the figures below.
+first by the same bisection as the offset bench, without mismatch. On the
+schematic of the first circuit it was 2.15 ns at the slow corner; the
+extracted wiring (12.2 fF on each integration node against the 2 fF
+estimated) lengthens it to 2.47 ns.
 
-=========  ==========  ===============  ==========
-Corner     t_1mv_ns    Trip point (mV)  Run time
-=========  ==========  ===============  ==========
-slow       2.15 ns     +0.275           23 s
-typical    1.67 ns     +0.025           25 s
-fast       1.51 ns     +0.025           27 s
-=========  ==========  ===============  ==========
+Each offset sample draws the kit's MOS mismatch with its own fixed seed (1
+to 30). The draw stays the same over the 14 transient runs of one
+bisection, which was checked by repeating a run with equal input and
+reading the same di difference. On the schematic of the first circuit the
+sigmas were 2.51, 2.22 and 2.73 mV.
 
-The specification's limit of 6 ns applies at the slow corner. In a copy of
-the typical deck with lownoise held high, the comparator decided at 1 mV in
-5.0 ns.
+5 Layout
+========
 
-4.2 Offset
-----------
+layout/sar_comparator.tcl draws the cell in Magic with the kit's own
+device generators and hand-placed wires (``make layout``, which writes
+build/layout/sar_comparator.gds). The cell is 733 um2. Its matching is
+listed below.
 
-The offset row was run as it is signed off, 30 mismatch samples at each
-corner, one corner at a time, with two ngspice processes::
+==========================  ================================================
+Part                        Arrangement
+==========================  ================================================
+Input pair                  one diffusion of ten fingers of 2 / 1.0 um, in
+                            the order dummy A A B B B B A A dummy, with the
+                            tail columns at both ends; dummies on tail
+Guard ring                  ptap ring around the pair, tied to vss
+Capacitors, second stage    Cint, Clow, Mlow, Mequal, Mpre, Mreset and the
+                            latch mirrored about the cell's vertical axis
+Integration-node wiring     12.18 fF on di_p and 12.19 fF on di_n, extracted
+Ports                       every port and di_p, di_n, low_p, low_n labelled
+                            on metal in the top cell
+==========================  ================================================
 
-    signoff sim signoff/nyala_sar.toml comparator_offset --corner CORNER --samples 30 -j 2
+The remaining asymmetries are about 0.1 fF each: the tail couples 0.92 fF
+to inp and 0.79 fF to inn, and the control trunks and the fast-tail gate
+sit on one side. The picture below was made by ``make -C layout
+layout-png``.
 
-Each sample draws the kit's MOS mismatch with its own fixed seed (1 to 30).
-The draw stays the same over the 14 transient runs of one bisection, which
-was checked by repeating a run with equal input and reading the same di
-difference. Every sample finished and printed offset_mv. The results are
-listed below, with the sample standard deviation and the wall time of the
-whole corner.
+.. image:: sar_comparator_layout.png
 
-=========  =======  ===========  ================  ==========
-Corner     Samples  Sigma (mV)   Range (mV)        Run time
-=========  =======  ===========  ================  ==========
-typical    30       2.51         -6.63 to +3.98    4 min 13 s
-slow       30       2.22         -5.03 to +4.48    4 min 20 s
-fast       30       2.73         -6.78 to +4.23    3 min 42 s
-=========  =======  ===========  ================  ==========
+The layout passes the kit's KLayout DRC deck and matches the schematic in
+LVS (27 devices, 9 ports) as signed off by signoff/sar_comparator.toml.
+The project's own script, layout/rule_check.py, measures LU.b and the
+wide-metal spacing rules on it as a command bench (own rows layout_lu_b
+and layout_wide_metal_space). The kit's deck also holds both rules. In one
+run of the deck on small test layouts built for the script, it reported no
+violation for a short space between two wide lines and passed an N+ area of
+which only part lay within 20 um of a tie, where the script reported both.
 
-The specification allows an untrimmed sigma of 5 mV.
-
-5 Problems met
+6 Problems met
 ==============
 
 The problems below were met during the design, each with its cause and fix.
@@ -145,8 +164,8 @@ The problems below were met during the design, each with its cause and fix.
 ==========================================  ==========================================  ==========================================
 Problem                                     Cause                                       Fix
 ==========================================  ==========================================  ==========================================
-Timestep too small at the clock's rising    stiff switching of the clocked tails with   maximum step of 20 ps in every tran
-edge                                        a free time step
+Timestep too small at the clock's rising    stiff switching of the clocked tails with   maximum step of 19.37 ps in every tran,
+edge                                        a free time step                            off the grid of the edges
 Fast-mode T_int of 0.5 ns and low-noise     tails too strong, di trip near 0.8 V        weaker tails, Mreset widened to 2 um,
 T_int of 2 ns at typical                                                                latch tail reduced to 2 um
 Offset sigma of 3.7 mV over 8 samples       input pair of 4 um2                         input pair L raised to 1 um (8 um2)
@@ -158,20 +177,13 @@ Comparison in .control read as a file       < and > are redirections in the     
 redirection                                 control language
 ==========================================  ==========================================  ==========================================
 
-6 Open items
+7 Open items
 ============
 
-The offset and decision figures are from the schematic. The specification
-states both on the extracted comparator, so they must be repeated once the
-layout is drawn and extracted.
-
 The low-noise mode has no offset or decision row. Its decision takes 5.0 ns
-at the typical corner, so a low-noise bench must read the decision later
-than the 6 ns after the edge that the fast-mode benches use.
+at the typical corner on the schematic of the first circuit, so a
+low-noise bench must read the decision later than the 6 ns after the edge
+that the fast-mode benches use.
 
-Without mismatch, the trip point at the slow corner is +0.275 mV with the
-larger latch devices, against +0.025 mV before. The cause has not been
-traced. It is below 0.2 LSB.
-
-comparator_noise and the conversion benches were not rerun after the latch
-change.
+The trip shift after the MSB step misses its own row at two corner
+crossings (Nyala-SAR corner crossings, section 3).

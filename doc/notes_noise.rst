@@ -33,8 +33,11 @@ step, and nyala_sar/noise.py integrates the spectra as its post script.
 
       \sigma^2 = \int S(f)\,\mathrm{sinc}^2(\pi f T_{int})\,df
 
-   The part from 1 kHz to the conversion rate is printed apart as drift.
-   The noise figure is the part from the conversion rate to 100 GHz.
+   The part from 1 kHz to the conversion rate is printed as drift, the
+   part from the conversion rate to 100 GHz as band, and the noise figure
+   is their root-sum-square, the total from 1 kHz up, because an image
+   sensor sees the slow part as row noise. The ratio of the low-noise to
+   the fast-mode total is printed as noise_ratio.
 
 The source resistors of the held copy are noiseless (noisy=0). They stand
 for the array's top plates, whose kT/C is budgeted apart.
@@ -63,7 +66,13 @@ The printed figures are listed in the following table.
      - Content
    * - fast_uv, low_noise_uv
      - uV rms
+     - total from 1 kHz to 100 GHz, the figures of the noise rows
+   * - fast_band_uv, low_noise_band_uv
+     - uV rms
      - noise from the conversion rate (2 MHz, 500 kHz) to 100 GHz
+   * - noise_ratio
+     -
+     - low_noise_uv over fast_uv
    * - fast_drift_uv, low_noise_drift_uv
      - uV rms
      - noise from 1 kHz to the conversion rate
@@ -77,8 +86,11 @@ The printed figures are listed in the following table.
 3 Results
 =========
 
-The runs below are of the schematic (sar_comparator with the input pair at
-8 um / 1 um, tails 0.5 um / 2 um and 0.5 um / 0.5 um), with
+The runs below are of the schematic of the first circuit, before the
+comparator was drawn and before the figures became totals from 1 kHz
+(sar_comparator with the input pair at 8 um / 1 um, tails 0.5 um / 2 um
+and 0.5 um / 0.5 um). The figures of the extracted comparator are in the
+comparator design notes, section 4. The runs were made with
 `signoff sim signoff/nyala_sar.toml comparator_noise --corner
 typical,slow,fast --out build/work_C/signoff`. The table gives each
 corner's figures.

@@ -35,8 +35,8 @@ The devices are listed below.
      - 3 / 0.13
      - switch, vin to top
    * - CB
-     - cap_cmim 46 x 46
-     - boost capacitor, 3.2 pF
+     - cap_cmim 20 x 20
+     - boost capacitor, 0.6 pF
    * - MCHG
      - 2 / 0.13 (PMOS)
      - charges CB to vdd in hold, well on the CB top
@@ -71,8 +71,12 @@ The devices are listed below.
 The driver has a pre-driver from vdd, an output pair with the PMOS source at
 vrefp and the NMOS source at vrefn, and a transmission gate to vcm enabled by
 not (up or dn). Every width and junction is multiplied by the parameter
-scale. At scale 1 the output PMOS is 1 um, the output NMOS 0.5 um, and the
-vcm gate 1 um NMOS at L = 0.5 um in parallel with 1 um PMOS at L = 0.3 um.
+scale. At scale 1 the output PMOS is 2.5 um, the output NMOS 0.5 um, and
+the vcm gate 1 um NMOS at L = 0.5 um in parallel with 1 um PMOS at L =
+0.3 um. The output PMOS is 2.5 times the width that its on resistance
+needs, so that the comparator's kickback sees the same impedance on a top
+plate whose group is held at vrefp as on one held at vrefn (design notes,
+section 3.2).
 
 The vcm gate lengths come from a sweep at ss, 1.08 V, -20 C with the source
 at vcm and the gate at vdd or vss. The on resistance of a 10 um wide device
@@ -228,7 +232,12 @@ netlisted as a child of another schematic.
 
 With CB at 36 um x 36 um (1.95 pF) the droop at the fast corner was 15 mV,
 because the switch gate and the CB top carry about 22 fF. CB at 46 um x
-46 um (3.2 pF) brings it to 9.4 mV.
+46 um (3.2 pF) brought it to 9.4 mV, but took as much capacitor area as
+one side of the array. CB is now 20 um x 20 um (0.6 pF), sized to its
+load: the boost at ff, 1.32 V, 85 C is 1.272 V, 3.6% below vdd, and the
+switch's largest gate-source and gate-drain voltages fall to 1.338 V and
+1.473 V (bootstrap_stress, signoff sim at the fast corner). The droop
+figures in section 2 are those of the 3.2 pF capacitor.
 
 3.3 DAC step loop
 -----------------

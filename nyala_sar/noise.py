@@ -166,23 +166,38 @@ def split_noise(frequency, psd, window, rate):
 # Post script
 # ------------------------------------------------------------------------
 
+def mode_figures(log_path, folder):
+    """{mode: (window s, di_p V, di_n V, drift V, band V, total V)} of one run.
+
+    The total is the root-sum-square of drift and band, from 1 kHz up.
+    """
+    windows = read_windows(log_path)
+    figures = {}
+    for mode, (name, rate) in MODES.items():
+        frequency, psd = read_spectrum(os.path.join(folder, name))
+        window, di_p, di_n = windows[mode]
+        drift, band = split_noise(frequency, psd, window, rate)
+        figures[mode] = (window, di_p, di_n, drift, band, math.hypot(drift, band))
+    return figures
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise NoiseError("give the run folder, or set SIGNOFF_DIR")
-    windows = read_windows(os.path.join(folder, "run.log"))
+    figures = mode_figures(os.path.join(folder, "run.log"), folder)
 
     for mode, (name, rate) in MODES.items():
-        frequency, psd = read_spectrum(os.path.join(folder, name))
-        window, di_p, di_n = windows[mode]
-        drift, noise = split_noise(frequency, psd, window, rate)
+        window, di_p, di_n, drift, band, total = figures[mode]
         print(f"{mode}: window {window * 1e9:.3f} ns, mid-window di_p {di_p:.4f} V and di_n {di_n:.4f} V, "
-              f"noise from {rate / 1e3:g} kHz up, drift from 1 kHz to {rate / 1e3:g} kHz")
+              f"drift from 1 kHz to {rate / 1e3:g} kHz, band from {rate / 1e3:g} kHz up, total from 1 kHz up")
         print(f"{mode}_window_ns = {window * 1e9:.4f}")
         print(f"{mode}_di_v = {(di_p + di_n) / 2:.4f}")
         print(f"{mode}_drift_uv = {drift * 1e6:.2f}")
-        print(f"{mode}_uv = {noise * 1e6:.2f}")
+        print(f"{mode}_band_uv = {band * 1e6:.2f}")
+        print(f"{mode}_uv = {total * 1e6:.2f}")
 
+    print(f"noise_ratio = {figures['low_noise'][5] / figures['fast'][5]:.4f}")
 
 if __name__ == "__main__":
     try:

@@ -142,23 +142,45 @@ def test_garbled_windows_raise(tmp_path, text):
         noise.read_windows(tmp_path / "run.log")
 
 
-def test_main_prints_figures(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("window fast 1e-09 0.8 0.8\nwindow low_noise 4e-09 0.7 0.7\n")
+def run_main(folder, capsys, fast_window, low_noise_window):
+    (folder / "run.log").write_text(f"window fast {fast_window} 0.8 0.8\n"
+                                    f"window low_noise {low_noise_window} 0.7 0.7\n")
     frequency, psd = resistor_spectrum(10e3)
-    write_spectrum(tmp_path / "fast_inoise.txt", frequency, psd)
-    write_spectrum(tmp_path / "low_noise_inoise.txt", frequency, psd)
-    noise.main(["noise", str(tmp_path)])
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    write_spectrum(folder / "fast_inoise.txt", frequency, psd)
+    write_spectrum(folder / "low_noise_inoise.txt", frequency, psd)
+    noise.main(["noise", str(folder)])
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    figures = run_main(tmp_path, capsys, 1e-9, 4e-9)
     white = 4 * BOLTZMANN * KELVIN * 10e3
 
     # white floor from the conversion rate to 100 GHz
     def expected(window, rate):
         return math.sqrt(white * (1 / (2 * window) - 1 / (2 * math.pi ** 2 * window ** 2 * 100e9) - rate)) * 1e6
 
-    assert float(figures["fast_uv"]) == pytest.approx(expected(1e-9, 2e6), rel=1e-3)
-    assert float(figures["low_noise_uv"]) == pytest.approx(expected(4e-9, 500e3), rel=1e-3)
-    assert float(figures["fast_drift_uv"]) == pytest.approx(math.sqrt(white * 2e6) * 1e6, rel=1e-3)
+    fast_band, low_noise_band = expected(1e-9, 2e6), expected(4e-9, 500e3)
+    fast_drift = math.sqrt(white * (2e6 - 1e3)) * 1e6
+    low_noise_drift = math.sqrt(white * (500e3 - 1e3)) * 1e6
+    assert float(figures["fast_band_uv"]) == pytest.approx(fast_band, rel=1e-3)
+    assert float(figures["low_noise_band_uv"]) == pytest.approx(low_noise_band, rel=1e-3)
+    assert float(figures["fast_drift_uv"]) == pytest.approx(fast_drift, rel=1e-3)
+    assert float(figures["low_noise_drift_uv"]) == pytest.approx(low_noise_drift, rel=1e-3)
+
+    # totals from 1 kHz up, and their ratio
+    fast_total = math.hypot(fast_band, fast_drift)
+    low_noise_total = math.hypot(low_noise_band, low_noise_drift)
+    assert float(figures["fast_uv"]) == pytest.approx(fast_total, rel=1e-3)
+    assert float(figures["low_noise_uv"]) == pytest.approx(low_noise_total, rel=1e-3)
+    assert float(figures["noise_ratio"]) == pytest.approx(low_noise_total / fast_total, rel=1e-3)
+    assert float(figures["noise_ratio"]) == pytest.approx(0.5, rel=0.01)
     assert float(figures["fast_window_ns"]) == pytest.approx(1.0)
+
+
+def test_ratio_follows_the_modes(tmp_path, capsys):
+    figures = run_main(tmp_path, capsys, 4e-9, 1e-9)
+    assert float(figures["noise_ratio"]) == pytest.approx(2.0, rel=0.01)
 
 
 def test_main_without_spectrum_fails(tmp_path):

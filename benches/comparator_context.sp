@@ -1,0 +1,191 @@
+* comparator_context.sp --------------------------------------------------
+* Comparator trip point on the arrays after the MSB step
+* ------------------------------------------------------------------------
+
+.include $ROOT/spice/sar_cdac.spice
+
+* The trip shifts under study are tens of microvolts, below what the
+* default reltol of 1e-4 resolves on the integration nodes (a
+* mismatch-free comparator then shows up to 0.2 mV of false offset).
+.option reltol=1e-5
+
+.param residue = 0
+.param step    = 0.39
+
+* ------------------------------------------------------------------------
+* Supply and references
+* ------------------------------------------------------------------------
+vdd      vdd    0 {vdd}
+vss      vss    0 0
+vrefp    vrefp  0 {vrefp}
+vrefn    vrefn  0 {vrefn}
+vcm      vcm    0 {vcm}
+
+* ------------------------------------------------------------------------
+* Clock, 32 MHz, and fast mode
+* ------------------------------------------------------------------------
+vclk     clk_drive  0 pulse(0 {vdd} 15.5n 0.25n 0.25n 15.375n 31.25n)
+rclk     clk_drive  clk 50
+vmode    mode_drive 0 0
+rmode    mode_drive lownoise 200
+
+* ------------------------------------------------------------------------
+* Three conversions of six cycles
+* ------------------------------------------------------------------------
+* Each tracks in cycles 0 to 3 and evaluates at the falling edges of
+* cycles 4 and 5. The first is the reference, its first evaluation on the
+* sampled input with every group at vcm; its group 8 then steps up on the
+* p side, which sizes the step. The second samples residue - step and
+* steps group 8 up on the p side and down on the n side, as after a low
+* MSB decision; the third samples residue + step and steps the other way.
+* Controls change 0.3 ns after a rising clock edge, as from the logic.
+vsample  sample_drive 0 pwl(0 0 15.925n 0 16.075n {vdd}
++ 140.925n {vdd} 141.075n 0 203.425n 0 203.575n {vdd}
++ 328.425n {vdd} 328.575n 0 390.925n 0 391.075n {vdd}
++ 515.925n {vdd} 516.075n 0)
+rsample  sample_drive sample 200
+vpark    park_drive 0 pwl(0 {vdd} 15.925n {vdd} 16.075n 0)
+rpark    park_drive park 200
+ven      en_drive 0 pwl(0 0 140.925n 0 141.075n {vdd}
++ 203.425n {vdd} 203.575n 0 328.425n 0 328.575n {vdd}
++ 390.925n {vdd} 391.075n 0 515.925n 0 516.075n {vdd})
+ren      en_drive comp_en 200
+
+vup      up_drive 0 pwl(0 0 172.175n 0 172.325n {vdd}
++ 203.425n {vdd} 203.575n 0 359.675n 0 359.825n {vdd}
++ 390.925n {vdd} 391.075n 0)
+rup_p    up_drive up_p8 200
+rdn_n    up_drive dn_n8 200
+vdown    down_drive 0 pwl(0 0 547.175n 0 547.325n {vdd})
+rdn_p    down_drive dn_p8 200
+rup_n    down_drive up_n8 200
+vlow     low_drive 0 0
+rlow     low_drive low 200
+
+* ------------------------------------------------------------------------
+* Input through the source's 500 ohm per side
+* ------------------------------------------------------------------------
+* Each value is set 8 ns after the previous conversion's sample.
+vinp_src vinp_drive 0 pwl(0 {vcm + residue/2}
++ 148.625n {vcm + residue/2} 150.625n {vcm + (residue - step)/2}
++ 336.125n {vcm + (residue - step)/2} 338.125n {vcm + (residue + step)/2})
+vinn_src vinn_drive 0 pwl(0 {vcm - residue/2}
++ 148.625n {vcm - residue/2} 150.625n {vcm - (residue - step)/2}
++ 336.125n {vcm - (residue - step)/2} 338.125n {vcm - (residue + step)/2})
+rsrc_p   vinp_drive vinp 500
+rsrc_n   vinn_drive vinn 500
+
+* ------------------------------------------------------------------------
+* Switches, arrays, comparator and latch
+* ------------------------------------------------------------------------
+xsw_p vinp top_p sample park vcm vdd vss sar_bootstrap
+xsw_n vinn top_n sample park vcm vdd vss sar_bootstrap
+
+xdac_p top_p up_p8 low low low low low low low low
++ dn_p8 low low low low low low low low
++ vrefp vrefn vcm vdd vss sar_cdac
+xdac_n top_n up_n8 low low low low low low low low
++ dn_n8 low low low low low low low low
++ vrefp vrefn vcm vdd vss sar_cdac
+
+xcomparator top_p top_n eval evalb lownoise outp outn vdd vss sar_comparator
+xlatch      clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
+
+* Wire loads of the analog top
+xwire_top_p  top_p  vss cparasitic c=12f
+xwire_top_n  top_n  vss cparasitic c=12f
+xwire_eval   eval   vss cparasitic c=5f
+xwire_evalb  evalb  vss cparasitic c=5f
+xwire_outp   outp   vss cparasitic c=2f
+xwire_outn   outn   vss cparasitic c=2f
+
+* ------------------------------------------------------------------------
+* Trip points by two-point interpolation
+* ------------------------------------------------------------------------
+* The first stage is linear over a few millivolts, so the trip point of
+* each state follows from the integration-node difference at the second
+* stage's trip, read at two residues. That level is taken as the mean of
+* di_p and di_n falling through vdd/2, and the residue 1.6 ns before the
+* evaluation edge, with the DAC settled. The step cap of 0.1937 ns shares
+* no grid with the bench's edges (a shared grid can stop ngspice at a
+* clock corner).
+.control
+set num_threads=1
+save top_p top_n xcomparator.di_p xcomparator.di_n vdd
+
+* Step size from the first conversion
+tran 0.05n 203n 0 0.1937n
+let top_diff = v(top_p) - v(top_n)
+meas tran before find top_diff at=154.65n
+meas tran after  find top_diff at=185.9n
+let step_v = after - before
+set step_v = "$&step_v"
+echo "step_v = $step_v"
+alterparam step = $step_v
+
+* Residue and integration-node difference of each state, two residues.
+* Every tran starts a new plot, so results are kept in shell variables.
+set residues = ( 0 0.5m )
+set results = ( )
+foreach value $residues
+  alterparam residue = $value
+  reset
+  tran 0.05n 579n 0 0.1937n
+  let top_diff = v(top_p) - v(top_n)
+  let di_mean = (v(xcomparator.di_p) + v(xcomparator.di_n)) / 2
+  let di_diff = v(xcomparator.di_p) - v(xcomparator.di_n)
+  let half = v(vdd)[0] / 2
+  foreach edge 156.25e-9 375e-9 562.5e-9
+    let read = $edge - 1.6e-9
+    meas tran res find top_diff at=$&read
+    meas tran cross when di_mean=$&half fall=1 td=$edge
+    meas tran ddi find di_diff at=$&cross
+    set results = ( $results $&res $&ddi )
+  end
+end
+
+* Trip of each state and its shift from the reference
+* The list is read element by element, since compose would take a
+* negative entry as a subtraction from the one before it.
+set entries = $#results
+let res_0 = vector(3)
+let ddi_0 = vector(3)
+let res_1 = vector(3)
+let ddi_1 = vector(3)
+let res_0[0] = $results[1]
+let ddi_0[0] = $results[2]
+let res_0[1] = $results[3]
+let ddi_0[1] = $results[4]
+let res_0[2] = $results[5]
+let ddi_0[2] = $results[6]
+let res_1[0] = $results[7]
+let ddi_1[0] = $results[8]
+let res_1[1] = $results[9]
+let ddi_1[1] = $results[10]
+let res_1[2] = $results[11]
+let ddi_1[2] = $results[12]
+let gain = (ddi_1 - ddi_0) / (res_1 - res_0)
+let trip = res_0 - ddi_0 / gain
+let trip_mv = 1000 * trip
+let trip_reference_mv = trip_mv[0]
+let trip_up_mv = trip_mv[1]
+let trip_down_mv = trip_mv[2]
+let gain_reference = gain[0]
+echo "trip_reference_mv = $&trip_reference_mv"
+echo "trip_up_mv = $&trip_up_mv"
+echo "trip_down_mv = $&trip_down_mv"
+echo "gain_reference = $&gain_reference"
+let lsb = 1.6 / 1024
+let shift = abs(trip - trip[0]) / lsb
+let residue_lsb = shift[1]
+if shift[2] gt shift[1]
+  let residue_lsb = shift[2]
+end
+if $entries = 12 and gain[0] lt -1 and gain[1] lt -1 and gain[2] lt -1
+  echo "residue_lsb = $&residue_lsb"
+else
+  echo "Error: the first stage shows no gain at the trip point"
+end
+.endc
+
+.end

@@ -1,0 +1,623 @@
+# sar_comparator.tcl -----------------------------------------------------
+# Double-tail comparator drawn with the kit's device generators
+# ------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out  $root/build/layout
+file mkdir $out
+
+# ------------------------------------------------------------------------
+# Device sizes (um)
+# ------------------------------------------------------------------------
+set input_w         8.0
+set input_l         1.0
+set input_fingers   4
+set tail_low_w      0.5
+set tail_low_l      2.0
+set tail_fast_w     0.5
+set tail_fast_l     0.5
+set gate_n_w        0.5
+set gate_n_l        0.13
+set gate_p_w        1.0
+set gate_p_l        0.13
+set pre_w           0.5
+set pre_l           0.13
+set equal_w         0.5
+set equal_l         0.13
+set low_w           1.0
+set low_l           0.13
+set reset_w         2.0
+set reset_l         0.4
+set latch_n_w       1.0
+set latch_n_l       0.26
+set latch_p_w       2.0
+set latch_p_l       0.26
+set tail_latch_w    2.0
+set tail_latch_l    0.13
+set cint_side       3.0
+set clow_side       4.4
+
+# ------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# Wires run 0.05 past the vias at their ends (V1.c1 to V4.c1).
+proc horizontal {layer y x0 x1 {width 0.2}} {
+    set end [expr {$width / 2.0 + 0.05}]
+    rect $layer [expr {min($x0, $x1) - $end}] [expr {$y - $width / 2.0}] \
+        [expr {max($x0, $x1) + $end}] [expr {$y + $width / 2.0}]
+}
+
+proc vertical {layer x y0 y1 {width 0.2}} {
+    set end [expr {$width / 2.0 + 0.05}]
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y0, $y1) - $end}] \
+        [expr {$x + $width / 2.0}] [expr {max($y0, $y1) + $end}]
+}
+
+proc via {layer x y} {
+    if {$layer eq "via1"} {
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Pads of 0.16 um2 keep lone metal2 to metal4 pieces above M2.d.
+proc stack {x y} {
+    via via1 $x $y
+    foreach level {2 3 4} {
+        rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        if {$level < 4} {
+            via via$level $x $y
+        }
+    }
+}
+
+proc label_on {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------
+# Device placement
+# ------------------------------------------------------------------------
+# Generated devices are placed by channel centre, drain on the left
+# unless flipped.
+proc sd_offset {l} {return [expr {$l / 2.0 + 0.19}]}
+proc gate_offset {w} {return [expr {$w / 2.0 + 0.22}]}
+
+set generated [dict create]
+
+# Generated cells are cached, as equal parameters give one cell name.
+proc device {name kind w l nf x y {flip 0} {options {}}} {
+    global generated
+    set parameters [list w $w l $l nf $nf m 1 guard 0 viasrc 0 viadrn 0 viagate 0 \
+        conn_gates 0 {*}$options]
+    if {![dict exists $generated $kind$parameters]} {
+        dict set generated $kind$parameters [magic::gencell_makecell sg13g2::$kind {*}$parameters]
+    }
+    set cell [dict get $generated $kind$parameters]
+
+    # A gate contact on one end only moves the channel off the origin by
+    # half the difference of poly reach, 0.095 um.
+    set ends [dict merge {topc 1 botc 1} $options]
+    set y [expr {$y - 0.095 * ([dict get $ends botc] - [dict get $ends topc])}]
+    box 0 0 0 0
+    if {$flip} {
+        getcell $cell h child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+}
+
+proc capacitor {name side x y} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Metal2 over a device via: narrow with ends past the via, or wide with
+# sides past it where the next via of a 0.13 um device is 0.255 um away.
+proc via_pad {x y wide} {
+    if {$wide} {
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    } else {
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+}
+
+# Via on a source or drain strip, moved along the strip towards its stub
+# as far as the strip still encloses it in M1.
+proc sd_via {x y w direction {wide 0}} {
+    set shift [expr {max(0.0, min(0.3, $w / 2.0 - 0.215))}]
+    set at [expr {$y + $direction * $shift}]
+    rect via1 [expr {$x - 0.1}] [expr {$at - 0.1}] [expr {$x + 0.1}] [expr {$at + 0.1}]
+    via_pad $x $at $wide
+    return $at
+}
+
+# M1 pad on a gate contact, grown away from the channel (M1.b to the
+# source and drain strips) and to 0.09 um2 (M1.d)
+proc gate_pad {x y direction} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - $direction * 0.105}] [expr {$x + 0.15}] [expr {$y + $direction * 0.2}]
+}
+
+proc gate_via {x y direction {wide 0}} {
+    gate_pad $x $y $direction
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    via_pad $x $y $wide
+    return $y
+}
+
+# Device via to a metal3 track
+proc stub {x y0 y1} {
+    set up [expr {$y1 > $y0 ? 1 : -1}]
+    set end [expr {max(0.15, 0.615 - abs($y1 - $y0))}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y0 - $up * 0.105}] [expr {$x + 0.1}] [expr {$y1 + $up * $end}]
+    via via2 $x $y1
+}
+
+drc off
+load sar_comparator_drawn
+box 0 0 0 0
+
+# ------------------------------------------------------------------------
+# Floorplan (um), mirrored about x = 0
+# ------------------------------------------------------------------------
+set cap_y           3.2
+set cint_x          2.7
+set clow_x          8.1
+set tail_row_y      9.0
+set pair_y          [expr {$tail_row_y + 5.6}]
+set second_row_y    [expr {$pair_y + 5.7}]
+set pmos_row_y      [expr {$second_row_y + 3.6}]
+set top_row_y       [expr {$pmos_row_y + 5.0}]
+
+set latch_x         1.4
+set reset_x         3.3
+set low_x           6.4
+set pre_x           3.0
+set equal_x         5.2
+set gate_nor_x      4.6
+set gate_stack_x    3.0
+
+set vss_low_y       [expr {$tail_row_y - 1.1}]
+set vss_high_y      [expr {$second_row_y - 1.6}]
+set vdd_y           [expr {$pmos_row_y + 2.9}]
+set ring_margin     0.7
+set ring_x          7.75
+
+# Metal3 tracks, the pair's mirrored about its centre
+set eval_fast_t     $vss_low_y
+set eval_t          [expr {$tail_row_y + 1.0}]
+set lownoise_t      [expr {$tail_row_y + 1.5}]
+set evalb_t         [expr {$tail_row_y + 2.0}]
+set shield_bottom_t [expr {$pair_y - 3.1}]
+set tail_bottom_t   [expr {$pair_y - 2.6}]
+set di_n_t          [expr {$pair_y - 2.1}]
+set inn_t           [expr {$pair_y - 1.6}]
+set inp_t           [expr {$pair_y + 1.6}]
+set di_p_t          [expr {$pair_y + 2.1}]
+set tail_top_t      [expr {$pair_y + 2.6}]
+set shield_top_t    [expr {$pair_y + 3.1}]
+set reset_t         [expr {$pair_y + 3.6}]
+set low_t           [expr {$pair_y + 4.1}]
+set lownoise_mid_t  [expr {$second_row_y + 2.2}]
+set eval_mid_t      [expr {$second_row_y + 2.7}]
+set di_top_t        [expr {$pmos_row_y + 1.4}]
+set low_top_t       [expr {$pmos_row_y + 1.9}]
+set tail_latch_t    [expr {$pmos_row_y + 2.4}]
+set evalb_top_t     [expr {$top_row_y + 1.6}]
+set lownoise_top_t  [expr {$top_row_y + 2.1}]
+set eval_fast_top_t [expr {$top_row_y - 1.4}]
+
+# Metal4 trunks
+set low_trunk_x     7.4
+set di_x            8.2
+set shield_x        9.4
+set eval_fast_x     11.0
+set evalb_x         11.6
+set lownoise_x      12.2
+set eval_x          12.8
+
+# ------------------------------------------------------------------------
+# Input pair: dummy, A^n, B^2n, A^n, dummy on one diffusion
+# ------------------------------------------------------------------------
+# A then B fingers meet only at tail columns when each side has 4n fingers.
+if {$input_fingers % 4} {
+    error "input_fingers must be a multiple of 4"
+}
+set finger_w   [expr {$input_w / $input_fingers}]
+set pair_pitch [expr {$input_l + 0.38}]
+set pair_nf    [expr {2 * $input_fingers + 2}]
+device Min sg13_lv_nmos $finger_w $input_l $pair_nf 0 $pair_y 0
+
+set quarter [expr {$input_fingers / 2}]
+set owners [concat dummy [lrepeat $quarter a] [lrepeat $input_fingers b] [lrepeat $quarter a] dummy]
+set sd_net [dict create 0 tail 1 tail]
+for {set j 1} {$j <= 2 * $input_fingers} {incr j} {
+    set side [lindex $owners $j]
+    set drain [expr {$side eq "a" ? "di_p" : "di_n"}]
+    dict set sd_net [expr {$j + 1}] [expr {[dict get $sd_net $j] eq "tail" ? $drain : "tail"}]
+}
+dict set sd_net $pair_nf tail
+
+set pair_gate_y [gate_offset $finger_w]
+for {set k 0} {$k <= $pair_nf} {incr k} {
+    set x [expr {($k - $pair_nf / 2.0) * $pair_pitch}]
+    switch [dict get $sd_net $k] {
+        tail {
+            set y [sd_via $x $pair_y $finger_w 0]
+            stub $x $y $tail_top_t
+            stub $x $y $tail_bottom_t
+        }
+        di_p {stub $x [sd_via $x $pair_y $finger_w 1] $di_p_t}
+        di_n {stub $x [sd_via $x $pair_y $finger_w -1] $di_n_t}
+    }
+}
+for {set k 0} {$k < $pair_nf} {incr k} {
+    set x [expr {($k + 0.5 - $pair_nf / 2.0) * $pair_pitch}]
+    switch [lindex $owners $k] {
+        a {
+            gate_via $x [expr {$pair_y + $pair_gate_y}] 1
+            stub $x [expr {$pair_y + $pair_gate_y}] $inp_t
+            gate_pad $x [expr {$pair_y - $pair_gate_y}] -1
+        }
+        b {
+            gate_via $x [expr {$pair_y - $pair_gate_y}] -1
+            stub $x [expr {$pair_y - $pair_gate_y}] $inn_t
+            gate_pad $x [expr {$pair_y + $pair_gate_y}] 1
+        }
+        dummy {
+            gate_via $x [expr {$pair_y + $pair_gate_y}] 1
+            stub $x [expr {$pair_y + $pair_gate_y}] $tail_top_t
+            gate_via $x [expr {$pair_y - $pair_gate_y}] -1
+            stub $x [expr {$pair_y - $pair_gate_y}] $tail_bottom_t
+        }
+    }
+}
+set pair_edge [expr {$pair_nf / 2.0 * $pair_pitch + 0.15}]
+# Both input tracks span the outer A gates, so that each sees the same
+# length of its integration track.
+set pair_end [expr {$pair_nf / 2.0 * $pair_pitch}]
+set gate_end [expr {($pair_nf / 2.0 - 1.5) * $pair_pitch}]
+foreach y [list $tail_top_t $tail_bottom_t] {
+    horizontal metal3 $y -$pair_end $pair_end
+}
+horizontal metal3 $inp_t -$gate_end $gate_end
+horizontal metal3 $inn_t -$gate_end $gate_end
+
+# Substrate shields keep the control tracks below the pair as far from
+# di_n as the reset and low tracks above it are from di_p.
+set ring_x [expr {max($pair_edge + $ring_margin, $ring_x)}]
+foreach y [list $shield_top_t $shield_bottom_t] {
+    horizontal metal3 $y -$ring_x $ring_x
+    foreach x [list -$ring_x $ring_x] {
+        via via1 $x $y
+        rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        via via2 $x $y
+    }
+}
+
+# Guard ring of substrate ties
+set ring_y [expr {$pair_gate_y + 0.73}]
+box [um -$ring_x] [um [expr {$pair_y - $ring_y}]] [um $ring_x] [um [expr {$pair_y + $ring_y}]]
+sg13g2::subconn_guard_draw
+
+# ------------------------------------------------------------------------
+# Tail row: tail sources and the pull-downs of eval_fast
+# ------------------------------------------------------------------------
+# Each tail device's drain lands on a tail column of the pair.
+set tail_tap [expr {2 * $pair_pitch >= 2.5 ? 2 * $pair_pitch : 4 * $pair_pitch}]
+set tail_low_x  [expr {-$tail_tap + [sd_offset $tail_low_l]}]
+set tail_fast_x [expr {$tail_tap - [sd_offset $tail_fast_l]}]
+device Mtail_low  sg13_lv_nmos $tail_low_w  $tail_low_l  1 $tail_low_x  $tail_row_y 0 {topc 1 botc 0}
+device Mtail_fast sg13_lv_nmos $tail_fast_w $tail_fast_l 1 $tail_fast_x $tail_row_y 1 {topc 0 botc 1}
+
+stub -$tail_tap [sd_via -$tail_tap $tail_row_y $tail_low_w 1] $tail_bottom_t
+stub $tail_tap [sd_via $tail_tap $tail_row_y $tail_fast_w 1] $tail_bottom_t
+
+set x [expr {$tail_low_x + [sd_offset $tail_low_l]}]
+rect metal1 [expr {$x - 0.13}] $vss_low_y [expr {$x + 0.13}] $tail_row_y
+set y [expr {$tail_row_y + [gate_offset $tail_low_w]}]
+gate_via $tail_low_x $y 1
+stub $tail_low_x $y $eval_t
+
+set x [expr {$tail_fast_x - [sd_offset $tail_fast_l]}]
+vertical metal2 $x [sd_via $x $tail_row_y $tail_fast_w -1] $vss_low_y
+via via1 $x $vss_low_y
+set y [expr {$tail_row_y - [gate_offset $tail_fast_w]}]
+gate_via $tail_fast_x $y -1
+stub $tail_fast_x $y $eval_fast_t
+
+# Mgate_na and Mgate_nb share their eval_fast drain
+set nor_pitch [expr {$gate_n_l + 0.38}]
+device Mgate_n sg13_lv_nmos $gate_n_w $gate_n_l 2 $gate_nor_x $tail_row_y 0 {topc 1 botc 0}
+foreach x [list [expr {$gate_nor_x - $nor_pitch}] [expr {$gate_nor_x + $nor_pitch}]] {
+    rect metal1 [expr {$x - 0.13}] $vss_low_y [expr {$x + 0.13}] $tail_row_y
+}
+stub $gate_nor_x [sd_via $gate_nor_x $tail_row_y $gate_n_w -1 1] $eval_fast_t
+set y [expr {$tail_row_y + [gate_offset $gate_n_w]}]
+set x [expr {$gate_nor_x - $nor_pitch / 2.0}]
+gate_via $x $y 1 1
+stub $x $y $lownoise_t
+set x [expr {$gate_nor_x + $nor_pitch / 2.0}]
+gate_via $x $y 1 1
+stub $x $y $evalb_t
+
+# Control tracks run on past the p-side trunks, so that low_p and di_p
+# meet them as low_n and di_n do.
+set balance_x [expr {-$shield_x - 0.3}]
+horizontal metal3 $eval_fast_t $balance_x $eval_fast_x
+horizontal metal3 $eval_t      $balance_x $eval_x
+horizontal metal3 $lownoise_t  $balance_x $lownoise_x
+horizontal metal3 $evalb_t     $balance_x $evalb_x
+
+# ------------------------------------------------------------------------
+# Integration and low-noise capacitors
+# ------------------------------------------------------------------------
+set cint_half [expr {$cint_side / 2.0 + 0.6}]
+set clow_half [expr {$clow_side / 2.0 + 0.6}]
+foreach side {p n} s {-1 1} {
+    capacitor Cint_$side $cint_side [expr {$s * $cint_x}] $cap_y
+    capacitor Clow_$side $clow_side [expr {$s * $clow_x}] $cap_y
+
+    # Top plates up to the integration trunk
+    horizontal metal6 $cap_y [expr {$s * $cint_x}] [expr {$s * $clow_x}] 1.64
+    set landing [expr {$cap_y + $clow_half + 0.8}]
+    vertical metal6 [expr {$s * $di_x}] $cap_y $landing 1.64
+    rect via5 [expr {$s * $di_x - 0.31}] [expr {$landing - 0.31}] \
+        [expr {$s * $di_x + 0.31}] [expr {$landing + 0.31}]
+    via via4 [expr {$s * $di_x}] $landing
+    vertical metal4 [expr {$s * $di_x}] $landing $di_top_t
+
+    # Clow bottom plate, tab clear of the MIM (MIM.i)
+    set tab_y [expr {$cap_y + $clow_half + 0.4}]
+    rect metal5 [expr {$s * $low_trunk_x - 0.15}] [expr {$cap_y + $clow_half - 0.2}] \
+        [expr {$s * $low_trunk_x + 0.15}] [expr {$tab_y + 0.15}]
+    via via4 [expr {$s * $low_trunk_x}] $tab_y
+    vertical metal4 [expr {$s * $low_trunk_x}] $tab_y $low_top_t
+
+    # Cint bottom plate to the substrate rail
+    set x [expr {$s * ($cint_x - 1.7)}]
+    set y [expr {$vss_low_y - 0.6}]
+    vertical metal5 $x [expr {$cap_y + $cint_half - 0.3}] $y
+    stack $x $y
+    via via4 $x $y
+    vertical metal1 $x $y $vss_low_y
+}
+
+# ------------------------------------------------------------------------
+# Second stage, Mlow and the first-stage PMOS, mirrored
+# ------------------------------------------------------------------------
+set latch_n_dx [sd_offset $latch_n_l]
+set latch_p_dx [sd_offset $latch_p_l]
+set equal_pitch [expr {$equal_l + 0.38}]
+set pre_dx [sd_offset $pre_l]
+set low_dx [sd_offset $low_l]
+set reset_dx [sd_offset $reset_l]
+
+foreach side {p n} s {-1 1} {
+    set outer [expr {$s > 0}]
+    set inner [expr {$s < 0}]
+
+    # Latch inverters, drains outward, joined on one metal2 column
+    set x [expr {$s * $latch_x}]
+    device Mlatch_n$side sg13_lv_nmos $latch_n_w $latch_n_l 1 $x $second_row_y $outer {topc 0 botc 0}
+    device Mlatch_p$side sg13_lv_pmos $latch_p_w $latch_p_l 1 $x $pmos_row_y $outer {topc 0 botc 0}
+    set drain [expr {$s * ($latch_x + $latch_n_dx)}]
+    via via1 $drain $second_row_y
+    via via1 $drain $pmos_row_y
+    vertical metal2 $drain $second_row_y $pmos_row_y
+    set source [expr {$s * ($latch_x - $latch_n_dx)}]
+    rect metal1 [expr {$source - 0.13}] $vss_high_y [expr {$source + 0.13}] $second_row_y
+    set source [expr {$s * ($latch_x - $latch_p_dx)}]
+    stub $source [sd_via $source $pmos_row_y $latch_p_w 1] $tail_latch_t
+    rect poly [expr {$x - $latch_n_l / 2.0}] [expr {$second_row_y + $latch_n_w / 2.0 + 0.05}] \
+        [expr {$x + $latch_n_l / 2.0}] [expr {$pmos_row_y - $latch_p_w / 2.0 - 0.05}]
+
+    # Reset device, drain facing the latch drain
+    set x [expr {$s * $reset_x}]
+    device Mreset_$side sg13_lv_nmos $reset_w $reset_l 1 $x $second_row_y $inner {topc 1 botc 0}
+    horizontal metal1 $second_row_y [expr {$s * ($reset_x - $reset_dx)}] $drain 0.3
+    set source [expr {$s * ($reset_x + $reset_dx)}]
+    rect metal1 [expr {$source - 0.13}] $vss_high_y [expr {$source + 0.13}] $second_row_y
+    set y [expr {$second_row_y + [gate_offset $reset_w]}]
+    gate_via $x $y 1
+    stub $x $y $reset_t
+    horizontal metal3 $reset_t $x [expr {$s * $di_x}]
+    via via3 [expr {$s * $di_x}] $reset_t
+
+    # Mlow, drain outward to the low trunk
+    set x [expr {$s * $low_x}]
+    device Mlow_$side sg13_lv_nmos $low_w $low_l 1 $x $second_row_y $outer {topc 1 botc 0}
+    set drain [expr {$s * ($low_x + $low_dx)}]
+    stub $drain [sd_via $drain $second_row_y $low_w -1] $low_t
+    set source [expr {$s * ($low_x - $low_dx)}]
+    rect metal1 [expr {$source - 0.13}] $vss_high_y [expr {$source + 0.13}] $second_row_y
+    set y [expr {$second_row_y + [gate_offset $low_w]}]
+    gate_via $x $y 1
+    stub $x $y $lownoise_mid_t
+    horizontal metal3 $low_t $drain [expr {$s * $low_trunk_x}]
+    via via3 [expr {$s * $low_trunk_x}] $low_t
+
+    # Precharge device, drain outward
+    set x [expr {$s * $pre_x}]
+    device Mpre_$side sg13_lv_pmos $pre_w $pre_l 1 $x $pmos_row_y $outer {topc 0 botc 1}
+    set drain [expr {$s * ($pre_x + $pre_dx)}]
+    stub $drain [sd_via $drain $pmos_row_y $pre_w 1 1] $di_top_t
+    set source [expr {$s * ($pre_x - $pre_dx)}]
+    rect metal1 [expr {$source - 0.13}] $pmos_row_y [expr {$source + 0.13}] $vdd_y
+    set y [expr {$pmos_row_y - [gate_offset $pre_w]}]
+    gate_via $x $y -1 1
+    stub $x $y $eval_mid_t
+
+    # Mequal pair in series, low_p end outward
+    set x [expr {$s * $equal_x}]
+    device Mequal_$side sg13_lv_pmos $equal_w $equal_l 2 $x $pmos_row_y $outer {topc 0 botc 1}
+    set low_end [expr {$x + $s * $equal_pitch}]
+    set di_end  [expr {$x - $s * $equal_pitch}]
+    stub $low_end [sd_via $low_end $pmos_row_y $equal_w 1 1] $low_top_t
+    stub $di_end  [sd_via $di_end  $pmos_row_y $equal_w 1 1] $di_top_t
+    set y [expr {$pmos_row_y - [gate_offset $equal_w]}]
+    set eval_gate [expr {$x + $s * $equal_pitch / 2.0}]
+    set lownoise_gate [expr {$x - $s * $equal_pitch / 2.0}]
+    gate_via $eval_gate $y -1 1
+    stub $eval_gate $y $eval_mid_t
+    gate_via $lownoise_gate $y -1 1
+    stub $lownoise_gate $y $lownoise_mid_t
+
+    horizontal metal3 $di_top_t  [expr {$s * $di_x}] $drain
+    via via3 [expr {$s * $di_x}] $di_top_t
+    horizontal metal3 $low_top_t [expr {$s * $low_trunk_x}] $low_end
+    via via3 [expr {$s * $low_trunk_x}] $low_top_t
+}
+
+# Cross coupling: each gate column meets the far drain column
+set contact_y [dict create n [expr {$second_row_y + 1.0}] p [expr {$second_row_y + 1.6}]]
+foreach net {outn outp} s {-1 1} {
+    set x [expr {$s * $latch_x}]
+    set y [dict get $contact_y [string index $net end]]
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc   [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    set drain [expr {-$s * ($latch_x + $latch_n_dx)}]
+    horizontal metal1 $y $x $drain
+    via via1 $drain $y
+}
+
+# First-stage integration tracks
+set di_p_drains {}
+dict for {k net} $sd_net {
+    if {$net eq "di_p"} {
+        lappend di_p_drains [expr {($k - $pair_nf / 2.0) * $pair_pitch}]
+    }
+}
+horizontal metal3 $di_p_t -$di_x [tcl::mathfunc::max {*}$di_p_drains]
+horizontal metal3 $di_n_t [expr {-[tcl::mathfunc::max {*}$di_p_drains]}] $di_x
+via via3 -$di_x $di_p_t
+via via3 $di_x $di_n_t
+
+# ------------------------------------------------------------------------
+# Latch tail and the NOR pull-ups of eval_fast
+# ------------------------------------------------------------------------
+set tail_latch_dx [sd_offset $tail_latch_l]
+device Mtail_latch sg13_lv_pmos $tail_latch_w $tail_latch_l 1 0 $top_row_y 0 {topc 1 botc 0}
+stub -$tail_latch_dx [sd_via -$tail_latch_dx $top_row_y $tail_latch_w -1] $tail_latch_t
+rect metal1 [expr {$tail_latch_dx - 0.13}] $vdd_y [expr {$tail_latch_dx + 0.13}] $top_row_y
+set y [expr {$top_row_y + [gate_offset $tail_latch_w]}]
+gate_via 0 $y 1
+stub 0 $y $evalb_top_t
+horizontal metal3 $tail_latch_t [expr {-($latch_x - $latch_p_dx)}] [expr {$latch_x - $latch_p_dx}]
+
+# Mgate_pa and Mgate_pb in series
+set stack_pitch [expr {$gate_p_l + 0.38}]
+device Mgate_p sg13_lv_pmos $gate_p_w $gate_p_l 2 $gate_stack_x $top_row_y 0 {topc 1 botc 0}
+set x [expr {$gate_stack_x - $stack_pitch}]
+rect metal1 [expr {$x - 0.13}] $vdd_y [expr {$x + 0.13}] $top_row_y
+set x [expr {$gate_stack_x + $stack_pitch}]
+stub $x [sd_via $x $top_row_y $gate_p_w -1] $eval_fast_top_t
+horizontal metal3 $eval_fast_top_t $balance_x $eval_fast_x
+set y [expr {$top_row_y + [gate_offset $gate_p_w]}]
+set x [expr {$gate_stack_x - $stack_pitch / 2.0}]
+gate_via $x $y 1
+stub $x $y $lownoise_top_t
+horizontal metal3 $lownoise_top_t $x $lownoise_x
+set x [expr {$gate_stack_x + $stack_pitch / 2.0}]
+gate_via $x $y 1
+stub $x $y $evalb_top_t
+horizontal metal3 $evalb_top_t 0 $evalb_x
+
+horizontal metal3 $lownoise_mid_t $balance_x $lownoise_x
+horizontal metal3 $eval_mid_t $balance_x $eval_x
+
+# ------------------------------------------------------------------------
+# Control trunks
+# ------------------------------------------------------------------------
+foreach {x tracks} [list \
+        $eval_fast_x [list $eval_fast_t $eval_fast_top_t] \
+        $evalb_x     [list $evalb_t $evalb_top_t] \
+        $lownoise_x  [list $lownoise_t $lownoise_mid_t $lownoise_top_t] \
+        $eval_x      [list $eval_t $eval_mid_t]] {
+    vertical metal4 $x [tcl::mathfunc::min {*}$tracks] [tcl::mathfunc::max {*}$tracks]
+    foreach y $tracks {
+        via via3 $x $y
+    }
+}
+
+# ------------------------------------------------------------------------
+# Supplies: substrate rails, guard ring ties and the n-well tap
+# ------------------------------------------------------------------------
+set rail_x [expr {$ring_x + 0.25}]
+foreach y [list $vss_low_y $vss_high_y] {
+    horizontal metal1 $y -$rail_x $rail_x 0.3
+    box [um [expr {-$rail_x + 0.3}]] [um [expr {$y - 0.08}]] [um [expr {$rail_x - 0.3}]] [um [expr {$y + 0.08}]]
+    sg13g2::subconn_draw
+}
+foreach s {-1 1} {
+    vertical metal1 [expr {$s * $ring_x}] $vss_low_y $vss_high_y 0.3
+}
+
+# Substrate shields between the integration and control trunks, drawn on
+# both sides so that di_p and di_n see the same.
+horizontal metal1 $vss_high_y -$shield_x $shield_x 0.3
+foreach s {-1 1} {
+    set x [expr {$s * $shield_x}]
+    stack $x $vss_high_y
+    vertical metal4 $x [expr {$cap_y + $clow_half + 0.4}] $low_top_t
+}
+
+set well_x [expr {$equal_x + $equal_pitch + 0.15 + 0.44}]
+rect nwell -$well_x [expr {$pmos_row_y - $latch_p_w / 2.0 - 0.4}] \
+    $well_x [expr {$top_row_y + $tail_latch_w / 2.0 + 0.4}]
+rect nsd [expr {-$well_x + 0.5}] [expr {$vdd_y - 0.5}] [expr {$well_x - 0.5}] [expr {$vdd_y + 0.5}]
+rect nsc [expr {-$well_x + 0.7}] [expr {$vdd_y - 0.08}] [expr {$well_x - 0.7}] [expr {$vdd_y + 0.08}]
+horizontal metal1 $vdd_y [expr {-$well_x + 0.6}] [expr {$well_x - 0.6}] 0.3
+
+# ------------------------------------------------------------------------
+# Labels on metal in the top cell
+# ------------------------------------------------------------------------
+label_on inp      metal3 0 $inp_t
+label_on inn      metal3 0 $inn_t
+label_on eval     metal4 $eval_x [expr {$pair_y - 1.5}]
+label_on evalb    metal4 $evalb_x $pair_y
+label_on lownoise metal4 $lownoise_x [expr {$pair_y + 1.5}]
+label_on outp     metal2 [expr {-($latch_x + $latch_n_dx)}] [expr {$pmos_row_y - 1.5}]
+label_on outn     metal2 [expr {$latch_x + $latch_n_dx}] [expr {$pmos_row_y - 1.5}]
+label_on vdd      metal1 [expr {$well_x - 0.6}] $vdd_y
+label_on vss      metal1 $rail_x $vss_low_y
+label_on di_p     metal3 0 $di_p_t
+label_on di_n     metal3 0 $di_n_t
+label_on low_p    metal4 -$low_trunk_x $pair_y
+label_on low_n    metal4 $low_trunk_x $pair_y
+
+# ------------------------------------------------------------------------
+# Flat top cell, checked and written
+# ------------------------------------------------------------------------
+select top cell
+flatten -dotoplabels sar_comparator
+load sar_comparator
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "Magic DRC errors: $errors"
+foreach {rule areas} [drc listall why] {
+    puts "  $rule: [llength $areas] at [lindex $areas 0]"
+}
+
+cd $out
+save sar_comparator
+gds write sar_comparator
+exit [expr {$errors > 0}]
