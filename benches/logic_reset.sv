@@ -1,0 +1,116 @@
+// logic_reset.sv ---------------------------------------------------------
+// Unknown outputs of sar_ctrl after reset from power-up
+// ------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module logic_reset;
+
+    localparam real HALF_PERIOD_NS = 62.5;
+    localparam int  UNKNOWN_EDGES  = 2;
+    localparam int  RESET_EDGES    = 3;
+    localparam int  CHECKED_CYCLES = 64;
+    localparam int  OUTPUT_BITS    = 51;
+
+    // No initial values: every input is unknown until reset
+    logic       clk, rst_n, start, lownoise;
+    logic       decision;
+    logic       sample, park, comp_en, lownoise_reg, valid;
+    logic [8:0] up_p, dn_p, up_n, dn_n;
+    logic [9:0] data;
+    real        vinp, vinn;
+
+    sar_ctrl ctrl (
+        .clk, .rst_n, .start, .lownoise, .decision,
+        .sample, .park, .comp_en, .lownoise_reg,
+        .up_p, .dn_p, .up_n, .dn_n, .data, .valid
+    );
+
+    nyala_sar_model adc (
+        .vinp, .vinn, .clk, .sample, .comp_en, .lownoise(lownoise_reg),
+        .up_p, .dn_p, .up_n, .dn_n, .decision
+    );
+
+    wire [OUTPUT_BITS-1:0] outputs = {sample, park, comp_en, lownoise_reg,
+                                      up_p, dn_p, up_n, dn_n, data, valid};
+
+    // --------------------------------------------------------------------
+    // Clock, unknown for its first half period
+    // --------------------------------------------------------------------
+    initial begin
+        #(HALF_PERIOD_NS) clk = 1'b0;
+        forever #(HALF_PERIOD_NS) clk = !clk;
+    end
+
+    task automatic next_cycle();
+        @(posedge clk);
+        #0.5;
+    endtask
+
+    // --------------------------------------------------------------------
+    // Reset, then two conversions back to back and one from idle
+    // --------------------------------------------------------------------
+    logic checking;
+    int   unknown_outputs, bits_checked, conversions, cycles;
+
+    initial begin
+        real vin;
+
+        checking        = 1'b0;
+        unknown_outputs = 0;
+        bits_checked    = 0;
+        conversions     = 0;
+        cycles          = 0;
+
+        repeat (UNKNOWN_EDGES) next_cycle();
+        if (!adc.loaded)
+            $fatal(1, "logic_reset: the model has no parameters, give +model_params=");
+
+        rst_n    = 1'b0;
+        start    = 1'b1;
+        lownoise = 1'b1;
+        repeat (RESET_EDGES) next_cycle();
+
+        // Input at the centre of code 341
+        vin      = (341 - 512 + 0.5) * 2.0 * (adc.vrefp - adc.vrefn) / 1024.0;
+        vinp     = adc.vcm + vin / 2.0;
+        vinn     = adc.vcm - vin / 2.0;
+        rst_n    = 1'b1;
+        checking = 1'b1;
+
+        // Start drops in cycle 15 of the second conversion
+        repeat (32) next_cycle();
+        start = 1'b0;
+        repeat (4) next_cycle();
+        start = 1'b1;
+        next_cycle();
+        start = 1'b0;
+        repeat (CHECKED_CYCLES - 37) next_cycle();
+
+        $display("conversions = %0d", conversions);
+        $display("output_bits = %0d", bits_checked);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+    // --------------------------------------------------------------------
+    // Every output bit in the middle of each cycle
+    // --------------------------------------------------------------------
+    always @(negedge clk) if (checking) begin
+        int unknown;
+
+        unknown = 0;
+        for (int index = 0; index < OUTPUT_BITS; index++)
+            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
+                unknown++;
+        if (unknown != 0)
+            $display("unknown at %.1f ns: %0d output bits in %b", $realtime, unknown, outputs);
+
+        unknown_outputs += unknown;
+        bits_checked    += OUTPUT_BITS;
+        cycles++;
+        if (valid === 1'b1)
+            conversions++;
+    end
+
+endmodule

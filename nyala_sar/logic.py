@@ -1,0 +1,150 @@
+# logic.py ---------------------------------------------------------------
+# Logic bench and reset test of sar_ctrl in Icarus
+# ------------------------------------------------------------------------
+"""Command benches logic_bench and logic_reset.
+
+Both run rtl/sar_ctrl.sv around nyala_sar_model with the ideal array: the
+units of sar_cdac from $SIGNOFF_NETLIST, with no mismatch, parasitic,
+pedestal, offset or noise, so every code is exact at its centre.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from nyala_sar import model
+
+SEED = 1
+SHOWN_LINES = 20
+
+# Top, bench source, figures printed, and the summary lines the run must end with
+TESTS = {
+    "bench": ("logic_bench", "benches/logic_bench.sv",
+              ("failures", "checks"), ("conversions", "failures", "checks")),
+    "reset": ("logic_reset", "benches/logic_reset.sv",
+              ("unknown_outputs", "output_bits"), ("conversions", "output_bits", "unknown_outputs")),
+}
+
+SUMMARY = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
+FINDING = re.compile(r"^(fail|unknown) at ")
+
+
+class LogicError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------
+
+def parse_summary(text, names):
+    """Return {name: count} from the `name = N` lines of a bench's output.
+
+    Every name must appear exactly once, as a whole number.
+    """
+    figures = {}
+    for line in text.splitlines():
+        match = SUMMARY.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if not re.fullmatch(r"[0-9]+", value):
+            raise LogicError(f"unparsed summary line: {line.strip()!r}")
+        if name in figures:
+            raise LogicError(f"summary line {name} appears twice")
+        figures[name] = int(value)
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise LogicError(f"no summary line for {', '.join(missing)}; the run did not finish")
+    return figures
+
+
+def findings(text):
+    return [line for line in text.splitlines() if FINDING.match(line)]
+
+
+# ------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------
+
+def write_ideal_params(folder, netlist, references):
+    groups = model.read_array(netlist)
+    units = model.draw_units(groups, 0.0, np.random.default_rng(SEED))
+    path = os.path.join(folder, "logic_params.txt")
+    model.write_params(path, units, units, references)
+    return path
+
+
+def compile_test(kind, folder):
+    try:
+        return model.compile_bench(TESTS[kind][0], folder)
+    except model.ModelError as error:
+        raise LogicError(str(error)) from None
+
+
+def simulate(kind, program, params, folder):
+    """Run a compiled test; return its output, also kept in TOP.log."""
+    top = TESTS[kind][0]
+    result = subprocess.run([model.VVP, "-n", program, f"+model_params={params}"],
+                            cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{top}.log"), "w") as log:
+        log.write(text)
+    if result.returncode != 0 or "FATAL" in text:
+        tail = "\n".join(text.splitlines()[-SHOWN_LINES:])
+        raise LogicError(f"vvp {top} failed with exit code {result.returncode}:\n{tail}")
+    return text
+
+
+def run(kind, folder, netlist, references):
+    """Compile and run one test; return (figures, findings)."""
+    if kind not in TESTS:
+        raise LogicError(f"no test {kind!r}, expected one of {', '.join(TESTS)}")
+    _, _, _, summary = TESTS[kind]
+    folder = os.path.abspath(folder)
+    params = write_ideal_params(folder, netlist, references)
+    program = compile_test(kind, folder)
+    text = simulate(kind, program, params, folder)
+    figures = parse_summary(text, summary)
+
+    # A run that checked nothing, or never reached valid, is no pass
+    if figures["conversions"] < 1:
+        raise LogicError(f"{kind}: no conversion finished")
+    if kind == "bench" and figures["checks"] < 1:
+        raise LogicError("bench: no check was made")
+    if kind == "reset" and figures["output_bits"] < 1:
+        raise LogicError("reset: no output bit was checked")
+    return figures, findings(text)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in TESTS:
+        raise LogicError(f"usage: python3 -m nyala_sar.logic {'|'.join(TESTS)}")
+    kind = argv[1]
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not netlist or not folder:
+        raise LogicError("SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    references = model.references_from_env()
+
+    figures, found = run(kind, folder, netlist, references)
+    top, _, printed, _ = TESTS[kind]
+    for line in found[:SHOWN_LINES]:
+        print(f"logic: {line}")
+    if len(found) > SHOWN_LINES:
+        print(f"logic: {len(found) - SHOWN_LINES} more in {os.path.join(folder, top + '.log')}")
+    print(f"logic: {figures['conversions']} conversions")
+    for name in printed:
+        print(f"{name} = {figures[name]}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (OSError, ValueError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

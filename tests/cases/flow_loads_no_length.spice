@@ -1,0 +1,8 @@
+* flow_loads_no_length.spice ---------------------------------------------
+* Garbled netlist: a gate on the traced net has no length
+* ------------------------------------------------------------------------
+
+.subckt latch comp_en vdd vss
+XMP comp_en_b comp_en vdd vdd sg13_lv_pmos w=1u
+XMN comp_en_b comp_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
