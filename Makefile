@@ -12,9 +12,9 @@ BUILD  := build
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cdac rtl python signoff test clean
+.PHONY: all netlists cdac rtl layout rules python signoff crossings test plots clean
 
-all: netlists cdac rtl
+all: netlists cdac rtl layout
 
 # ------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -33,16 +33,6 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | $(BUILD)/xschem
 $(BUILD)/xschem:
 	mkdir -p $@
 
-# The comparator cells are typed out by their scripts.
-xschem/sar_comparator.sch: xschem/make_sar_comparator.py xschem/schematic_writer.py
-	$(PYTHON) $< $@
-
-xschem/sar_comp_latch.sch: xschem/make_sar_comp_latch.py xschem/schematic_writer.py
-	$(PYTHON) $< $@
-
-xschem/sar_comparator.sym xschem/sar_comp_latch.sym &: xschem/make_symbols.py
-	$(PYTHON) $< xschem
-
 # ------------------------------------------------------------------------
 # Capacitor array, typed out by its generator
 # ------------------------------------------------------------------------
@@ -58,6 +48,20 @@ rtl:
 	$(MAKE) -C rtl
 
 # ------------------------------------------------------------------------
+# Comparator layout from its Magic script
+# ------------------------------------------------------------------------
+layout:
+	$(MAKE) -C layout
+
+# The project's own LU.b and wide-metal spacing measurement. signoff takes
+# no command bench that reads no netlist, so CI runs this target as well.
+rules: layout
+	$(PYTHON) layout/rule_check.py $(BUILD)/layout/sar_comparator.gds sar_comparator > $(BUILD)/layout_rules.txt
+	cat $(BUILD)/layout_rules.txt
+	grep -q '^lu_b_violations = 0$$' $(BUILD)/layout_rules.txt
+	grep -q '^wide_metal_space_violations = 0$$' $(BUILD)/layout_rules.txt
+
+# ------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------
 # Python packages that the post scripts and tests import
@@ -70,9 +74,20 @@ $(BUILD)/requirements.stamp: requirements.txt
 
 signoff: all python
 	signoff run signoff/nyala_sar.toml
+	signoff run signoff/sar_comparator.toml
+
+# Corner crossings, outside CI; the table in doc/crossings.rst is copied
+# from its output.
+crossings: all python
+	signoff run benches/crossings.toml | tee $(BUILD)/crossings.txt
 
 test: python
 	$(PYTHON) -m pytest -q tests
+
+# Datasheet plots from the last sign-off run's output; the committed PNGs
+# in doc/ come from the CI run named in the datasheet.
+plots: python
+	$(PYTHON) doc/make_plots.py $(BUILD)/signoff/nyala_sar
 
 clean:
 	rm -rf $(BUILD)

@@ -16,7 +16,10 @@ mode, with 16 clock cycles per conversion. The input is sampled on the top
 plates of a binary capacitor DAC with Vcm-based switching by two
 bootstrapped NMOS switches. A double-tail dynamic comparator switches its
 integration capacitance and tail current with the mode, so that low-noise
-mode integrates for about four times longer.
+mode integrates for about four times longer and its noise falls to about
+0.74 of the fast mode's. The conversion control, sar_ctrl, is synthesisable
+SystemVerilog and is placed and routed on the PDK's standard cells. The
+comparator is drawn in Magic and signed off on its extracted netlist.
 
 2 Pins
 ======
@@ -41,7 +44,25 @@ data[9:0]       out        offset binary, 512 at zero differential input
 valid           out        high for the one cycle in which data is new
 ==============  =========  ====================================================
 
-3 Operation
+3 Timing diagram
+================
+
+The diagram below shows one conversion with start held high. Each rising
+edge of clk starts the cycle numbered above it, the comparator decides the
+bit shown while clk is low, and that decision is registered at the next
+rising edge.
+
+.. code-block:: text
+
+   cycle     0   1   2   3   4   5   6       12  13  14  15  0
+   clk       /^\_/^\_/^\_/^\_/^\_/^\_/^\_ .. /^\_/^\_/^\_/^\_/^\_
+   sample    /^^^^^^^^^^^^^^^\___________ .. ________________/^^^
+   comp_en   ________________/^^^^^^^^^^^ .. ^^^^^^^^\___________
+   decides                     9   8   7  ..   1   0
+   data      ============================ .. ============X=======
+   valid     \___________________________ .. ____________/^^^\___
+
+4 Operation
 ===========
 
 A conversion takes 16 clock cycles. The comparator evaluates while clk is
@@ -60,99 +81,282 @@ Cycle      Action
 =========  ==================================================================
 
 With start held high, cycle 0 of the next conversion follows cycle 15, so
-valid recurs every 16 cycles. The clock frequency and lownoise may change
-only in cycle 15 or while idle. In reset and idle the bottom plates rest at
-vcm, and a park switch holds each top plate at vcm until track begins, so
-the sampling switch never turns on against a top plate that has drifted.
+valid recurs every 16 cycles. A start pulse from idle gives valid 15
+rising edges after the edge that takes start. comp_en changes only while
+clk is high, so the comparator's clock gate cannot glitch.
+
+The clock frequency and lownoise may change only in cycle 15 or while
+idle. The instants that were run on transistors, measured from the rising
+edge that starts cycle 15, are 0.5, 8, 15.6, 23 and 30.5 ns for a change
+from fast to low-noise mode, and 0.6, 40, 62, 100 and 124.5 ns for a
+change back, with the clock handed over while low about 10 ns before the
+edge that ends cycle 15. Changes 100 ns and 130 ns into an idle stretch of
+five cycles were also run. No wrong or unresolved decision occurred at any
+of them, at any corner. In reset and idle the bottom plates rest at vcm,
+and a park switch holds each top plate at vcm until track begins, so the
+sampling switch never turns on against a top plate that has drifted.
 
 A decision of 1 moves the p side down and the n side up. The code is
 offset binary, and the transfer has a gain error from the top-plate
-parasitic (about 2% more than nominal), which an end-point correction
+parasitic (about 2.4% of the array, so codes near the ends of the range
+sit about 11 LSB inside their ideal values), which an end-point correction
 removes.
 
-4 Characteristics
+5 Characteristics
 =================
 
-The figures below come from the sign-off run named in section 4.1. Every
-transistor figure is from the schematic netlists with estimated wire loads.
-No layout is drawn yet, so no figure is from an extracted netlist.
-
 The characteristics are listed below, each at the corner where it is
-worst, with the specification's limit. Corners are typical (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C).
+worst, with its limit. Corners are typical (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). The source column says
+"extracted" for a figure of the comparator alone on its extracted layout,
+"schematic" where the other cells take part as schematics with estimated
+wire loads (the comparator still extracted), "model" for the real-number
+model, and "logic" for the RTL or the routed logic. A corner of "none"
+marks a figure that no corner bears on.
 
-=============================================  ================  ===========  ========
-Characteristic                                 Limit             Value        Corner
-=============================================  ================  ===========  ========
+===========================================  ==================  ==========  =======  =========
+Characteristic                               Limit               Value       Corner   Source
+===========================================  ==================  ==========  =======  =========
 Resolution                                                       10 bit
 Conversion rate, fast mode                                       2 MS/s
 Conversion rate, low-noise mode                                  500 kS/s
-Conversion error after end-point correction    at most 1 LSB     0.588 LSB    fast
-Conversion error through a mode change         at most 1 LSB     0.582 LSB    typical
-Supply current, fast mode, analog macro        at most 300 uA    10.3 uA      typical
-Comparator noise, low-noise mode (estimate)    at most 250 uV    159 uV rms   fast
-Comparator noise, fast mode (estimate)         at most 450 uV    227 uV rms   fast
-Comparator offset sigma, untrimmed             at most 5 mV      2.73 mV      fast
-Decision time at 1 mV, fast mode               at most 6 ns      2.15 ns      slow
-DAC error 13 ns after the 256-unit step        at most 0.1 LSB   0.017 LSB    slow
-Switch gate-source voltage                     at most 1.65 V    1.369 V      fast
-Switch gate-drain voltage                      at most 1.65 V    1.506 V      fast
-=============================================  ================  ===========  ========
+Conversion error after end-point correction  at most 1 LSB       0.569 LSB   slow     schematic
+Conversion error through a mode change       at most 1 LSB       0.495 LSB   typical  schematic
+Supply current, fast mode, analog macro      at most 300 uA      12.6 uA     typical  schematic
+Comparator noise, low-noise mode (estimate)  at most 250 uV      153 uV rms  fast     extracted
+Comparator noise, fast mode (estimate)       at most 450 uV      207 uV rms  fast     extracted
+Low-noise over fast-mode noise               at most 0.8         0.744       slow     extracted
+Comparator offset sigma, untrimmed           at most 5 mV        2.74 mV     fast     extracted
+Decision time at 1 mV, fast mode             at most 6 ns        2.47 ns     slow     extracted
+Trip shift on the arrays after the MSB step  at most 0.05 LSB    0.034 LSB   typical  schematic
+Lowest switched-capacitor plate voltage      at least -0.1 V     -0.011 V    slow     extracted
+DAC error 13 ns after the 256-unit step      at most 0.1 LSB     0.015 LSB   slow     schematic
+Switch gate-source voltage                   at most 1.65 V      1.339 V     fast     schematic
+Switch gate-drain voltage                    at most 1.65 V      1.473 V     fast     schematic
+DNL, worst of 200 mismatch instances         within 0.5 LSB      0.277 LSB   none     model
+INL, worst of 200 mismatch instances                             0.310 LSB   none     model
+Model codes against transistor codes         within 1 LSB        1 LSB       all      model
+ENOB, low-noise mode, -0.5 dBFS (stretch)    at least 9.3 bit    9.83 bit    fast     model
+ENOB, fast mode, -0.5 dBFS                                       9.77 bit    fast     model
+SFDR, low-noise mode                                             82.1 dB     slow     model
+CDF fit width against the noise given        within 5%           0.7%        all      model
+CDF fit V50 against the offset given         within 5% of width  0.2%        all      model
+Logic bench failures                         0                   0           none     logic
+Unknown outputs after reset                  0                   0           none     logic
+Route violations                             0                   0           none     logic
+Setup slack, slow and fast, 5% derate        at least 0          1.132 ns    slow     logic
+Hold slack, slow and fast, 5% derate         at least 0          0.134 ns    fast     logic
+===========================================  ==================  ==========  =======  =========
 
 The comparator noise is an estimate from .noise. ngspice has no periodic
 noise analysis, so the input-referred spectrum of the integrating first
-stage is weighted by the integration window (about 0.9 ns in fast mode and
-4 ns in low-noise mode) and integrated from the conversion rate up. The
-part below the conversion rate (27 uV and 21 uV at the fast corner) is
-printed apart as drift. The supply current excludes the references and
-the logic, whose share is not known until the logic has been through the
-flow. The model's DNL and ENOB are not available yet.
+stage is weighted by the integration window (about 1.15 ns in fast mode
+and 4.6 ns in low-noise mode at the fast corner) and integrated from 1 kHz
+up. Of the totals above, the part below the conversion rate is 27 uV in
+fast mode and 21 uV in low-noise mode.
 
-4.1 Runs
+The model's DNL is found from the transition levels that its own weights
+give, over 200 instances whose units are drawn from the kit's cap_cmim
+matching (1% over the square root of the area in um2, 0.5% for the 2 x 2 um
+unit) with fixed seeds. It does not depend on the corner, because the
+corner scales every unit alike. The agreement row runs the eight inputs of
+the conversion rows through the whole converter on transistors and through
+the model at the same corner, noise off, with the model's top-plate gain,
+sampling pedestal and trip point taken from block runs at that corner. The
+codes agree exactly at seven of the eight inputs at the typical and fast
+corners and at five at the slow corner. They differ by 1 LSB at -102 mV
+at every corner and at +-720 mV at the slow corner. Those inputs landed
+within 0.07 LSB of a transition in the transistor run (its residue after
+the last step), where the model's omissions (DAC settling, kickback and the voltage
+dependence of the top-plate parasitic) are enough to move the code.
+
+The spectra are taken on one mismatch instance, with the comparator's noise
+in each mode from its .noise estimate at the same corner, over 4096
+conversions of a coherent sine in bin 127. The CDF fit takes the first
+decision of 40000 conversions in each mode around the trip point.
+
+The IP has no feedback amplifier and no self-biased block: the
+comparator's tails and every bias are clocked switches or supplies, so no
+stability or start-up row applies. The first conversion after power-up is
+scored with the others in the conversion rows, and so shows the
+bootstrapped switch's start-up.
+
+.. image:: model_linearity.png
+
+.. image:: model_spectra.png
+
+.. image:: comparator_noise.png
+
+5.1 Logic verification
+----------------------
+
+The logic bench runs sar_ctrl around the noiseless ideal model in Icarus
+and compares exact codes at code centres. It converts every code from 0
+to 1023 back to back in both modes, after a list of special codes (every
+single-bit code and its complement among them). It checks in every cycle
+the exact values of sample, park, comp_en, valid, lownoise_reg, data and
+every up and dn bit against a cycle model of the sequence, and it checks
+that valid recurs exactly every 16 cycles with start held high, that a
+start pulse from idle gives valid 15 edges later, that comp_en is high for
+exactly 10 evaluations per conversion and changes only while clk is high,
+and that up and dn are never both high on a group. It applies start pulses
+of 1 to 3 cycles after gaps of 1 to 9 cycles, resets in cycles 2, 6, 9, 13
+and 15, and six mode and clock changes in cycle 15 and four while idle, in
+both directions. The reset test starts sar_ctrl from unknown inputs and
+state and counts every unknown output bit for 64 cycles after reset.
+
+5.2 Runs
 --------
 
-Every value in section 4 comes from one run of ``signoff run
-signoff/nyala_sar.toml`` by ``.ci/run`` on a clean clone of this revision,
-on the schematic netlists of the leaf cells with estimated wire loads. The
-offset sigma is taken over 30 seeded mismatch samples at each corner. The
-block notes list the development runs behind each design choice.
+Every value in sections 5 and 6 comes from one run of ``.ci/run`` on a
+clean clone of the revision that holds this datasheet, which runs
+``signoff run signoff/nyala_sar.toml`` and ``signoff run
+signoff/sar_comparator.toml``. Its wall time is recorded in the README.
+The offset sigma is taken over 30 seeded mismatch samples at each corner.
+The plots in this datasheet are drawn by ``make plots`` from the output of
+that run. The block notes list the development runs behind each design
+choice.
 
-5 Blocks
+6 Power
+=======
+
+The supply current of each part in fast mode at the typical corner is
+listed below. The analog macro's figure is the mean current from vdd over
+eight conversions on transistors, references and logic excluded. The
+logic's figure comes from the flow's power report of the routed sar_ctrl
+at 32 MHz and the typical Liberty corner (1.2 V, 25 C), with conversions
+back to back.
+
+=================  =======  =========
+Part               Current  Source
+=================  =======  =========
+Analog macro, vdd  12.6 uA  schematic
+Logic, vdd         141 uA   logic
+Total              154 uA   both
+=================  =======  =========
+
+Most of the logic's current is the clock: the 66 registers' clock pins and
+the clock tree take about 160 of its 169 uW.
+
+The references must deliver the mean currents below in fast mode (2 MS/s),
+averaged over the eight conversions of the conversion row at the typical
+corner. Each conversion draws the charge shown, which a reference buffer
+must supply within the DAC steps of cycles 4 to 13 and the return to vcm in
+cycles 0 to 3. The charge depends on the code, so these means hold for
+inputs spread over the range.
+
+=========  ============  =====================
+Reference  Mean current  Charge per conversion
+=========  ============  =====================
+vrefp      2.13 uA       1.07 pC
+vrefn      -2.12 uA      -1.06 pC
+vcm        0.03 uA       0.015 pC
+=========  ============  =====================
+
+A positive current flows out of the reference into the macro.
+
+7 Blocks
 ========
 
-5.1 Sampling switch
+7.1 Sampling switch
 -------------------
 
 sar_bootstrap is the classic capacitor-boost switch, an NMOS of 3/0.13 um
-boosted by a 3.2 pF cap_cmim. Its on resistance at ss, 1.08 V, -20 C is 272
+boosted by a 0.6 pF cap_cmim, which loses 3.6% of the boost to the 22 fF
+of gate load. Its on resistance at ss, 1.08 V, -20 C is 272
 to 351 ohm over the input range. Its gate-source and gate-drain voltages
 stay within the kit's 1.65 V rating in back-to-back conversions, after
 reset and after an idle, at ff, 1.32 V, 85 C.
 
-5.2 Capacitor DAC and drivers
+7.2 Capacitor DAC and drivers
 -----------------------------
 
 Each side has 511 unit cap_cmim of 2.0 x 2.0 um (6.32 fF) in binary groups
 of 256 to 1, and one dummy unit at vcm, 3.2 pF in all. Every group has a
 bottom-plate driver, an inverter to vrefp and vrefn with a transmission
-gate to vcm, whose width is scaled by group (12 for group 8 down to 1). The
-vcm gates use L = 0.5 um (NMOS) and 0.3 um (PMOS), which have the lowest
+gate to vcm, whose width is scaled by group (12 for group 8 down to 1).
+The vrefp PMOS is 2.5 times the width that its on resistance needs, which
+balances the comparator's kickback on a top plate held at vrefp against one
+held at vrefn. The vcm gates use L = 0.5 um (NMOS) and 0.3 um (PMOS), which have the lowest
 on resistance at the slow, cold corner.
 
-5.3 Comparator
+7.3 Comparator
 --------------
 
 sar_comparator is a double-tail comparator with an 8/1.0 um NMOS input
 pair. In low-noise mode a switched cap_cmim roughly doubles the
 integration capacitance (about 35 to 40 fF per side in fast mode and 60 to
 70 fF in low-noise mode) and the fast-mode tail is turned off. The
-integration window is about 0.9 ns in fast mode and 4 ns in low-noise
-mode. sar_comp_latch gates the comparator clock with comp_en and holds each
+integration window is about 1.2 ns in fast mode and 4.7 ns in low-noise
+mode at the typical corner. In fast mode two series PMOS short the switched
+capacitor during reset, so its bottom plate never falls below vss.
+sar_comp_latch gates the comparator clock with comp_en and holds each
 decision in a NOR latch.
 
-6 Documents
-===========
+7.4 Conversion logic
+--------------------
 
-The design review is in design_review.rst, and the failures met during the
-design with their causes and fixes are in design_notes.rst and the block
-notes beside it.
+sar_ctrl holds the cycle counter, the SAR register, the output register and
+the up and dn bits of both arrays. It is placed and routed by the PDK's
+stock OpenROAD flow (flow/) with slow and fast Liberty corners and a 5%
+derate: 425 cells, 66 of them registers, on a 156.8 x 156.8 um die. comp_en
+is constrained as a half-cycle path to the falling edge, and the up and dn
+bits must arrive 13 ns before the falling edge so the DAC settles. The
+loads on its outputs are the gate areas that each drives in the analog
+macro's netlist. The logic flow notes give the settings and constraints.
+
+7.5 Real-number model
+---------------------
+
+nyala_sar_model (model/) is a real-number SystemVerilog model of the analog
+macro that runs around the real sar_ctrl in Icarus. It holds each unit
+capacitor of the array's netlist, the top-plate parasitic that sets the DAC
+gain, the sampling pedestal and its change with the input, and the
+comparator's trip point and input-referred noise in each mode. Its top
+plates follow charge conservation from the instant the switch opens, and
+its comparator decides only while clk is low and comp_en is high, as the
+clock gate does, and holds the decision otherwise.
+
+8 Layout
+========
+
+The comparator is 733 um2, drawn by layout/sar_comparator.tcl with the
+kit's device generators. The input pair is one diffusion of ten fingers
+with dummies at both ends and a guard ring, and the capacitors and second
+stage are mirrored about the cell's axis. It is clean in the kit's DRC
+deck, matches its schematic in LVS, and has 81 fF of extracted wiring. Its
+LU.b and wide-metal spacing are measured by the project's own script, with
+no violation. The other analog cells are not drawn.
+
+.. image:: sar_comparator_layout.png
+
+The routed logic block has no route violation in the router's own check,
+which leaves out the LEF58 enclosure rules of Cont and Via1. The flow's
+KLayout DRC is not part of the sign-off. Run once by hand on an earlier
+result of the same configuration, it reported 15 density errors over the
+block, because no metal fill is added.
+
+9 Not verified yet
+==================
+
+The following items are open.
+
+- The trip shift after the MSB step exceeds its 0.05 LSB at two corner
+  crossings (0.097 LSB at ff, 1.08 V, 85 C and 0.064 LSB at ff, 1.32 V,
+  -20 C), where the full conversion was not run.
+- The sign-off tool takes no bench that reads a layout rather than a
+  netlist, so the own LU.b and wide-metal spacing rows stand open there,
+  and ``make rules`` in CI runs them instead.
+- Only the comparator is drawn. The switches, the arrays, their drivers and
+  the latch are simulated from schematics with estimated wire loads.
+- The model leaves out DAC settling, kickback and the voltage dependence of
+  the top-plate parasitic, and its linearity takes capacitor mismatch
+  alone.
+- The logic block has no metal fill, and its KLayout DRC is not run in CI.
+
+10 Documents
+============
+
+The design review, the design notes with the failures met and their
+fixes, the block notes, the logic flow notes and the corner crossings are
+kept beside this datasheet.

@@ -70,10 +70,191 @@ power-up, and compute no operating point.
 
 convert_low_noise stopped with "timestep too small" (2.5e-22 s, trouble
 with node vcm#branch) at 8973.6 ns, the end of the lownoise ramp placed
-20 ns into cycle 15 of the sixth conversion. It stopped at the same instant
-with the references ramped at power-up, so it comes from the ramp and not
-from the operating point. The cause inside ngspice was not found. With the
-change moved to 2 ns after the edge that starts cycle 15, as a register on
-the same clock would drive it, the eight conversions complete. The mode may
-still change anywhere in cycle 15, as section 3 of the datasheet states;
-only the bench's instant moved.
+20 ns into cycle 15 of the sixth conversion. The bench's change was first
+moved to 2 ns after the edge that starts cycle 15. The cause was found
+later in the simulator's time grid (section 3.1), and the bench now
+changes the mode 20 ns into cycle 15 again.
+
+3 Comparator in the converter
+=============================
+
+3.1 Timestep too small at a clock corner
+----------------------------------------
+
+The comparator with its latch stopped with "timestep too small" (2.5e-23
+s, trouble with node vss#branch) at the clock corner 109.25 ns, after
+lownoise had fallen 1.1 ns after a rising edge. The last accepted time
+points were 20 ps apart and ended a few ULPs short of the clock corner.
+ngspice then tried a step of that remainder, where capacitor currents
+(C/h) swamp the branch currents of the supply sources, and Newton did not
+converge. The mode change plays no part. In a sweep of 40 lownoise
+instants at typical with the step capped at 20 ps, the 15 instants whose
+ramp ended on a multiple of 20 ps stopped and the others ran through; with
+a cap of 19.37 ps none of the 40 stopped. The low-noise conversion's stop
+at 8973.6 ns is the same case, a ramp end on a multiple of its 0.2 ns cap.
+A second trigger was met in mode_change: the corners of two sources at
+equal nominal times (the 8 MHz and 32 MHz oscillators) computed a few ULPs
+apart.
+
+Every bench now caps its step at a value that shares no grid with its
+edges (19.37 ps, 0.1937 ns, 0.2437 ns, 0.4937 ns, 4.937 ps), and the
+clock generators of the mode-change benches keep their corners 0.125 ns
+apart. No tolerance was changed.
+
+3.2 Kickback turned differential by the DAC state
+--------------------------------------------------
+
+After the MSB decision, an input 0.11 LSB above the 255/256 transition
+converted to 255. At the evaluation edge the tail node falls and the input
+pair draws about 18 fC of common-mode charge from each top plate (a dip of
+5 mV). The top plate whose group 8 is held at vrefp by its driver's PMOS
+dipped further than the one held at vrefn by the NMOS, so 0.8 mV of
+differential transient reached the first stage within 0.5 ns, with the
+sign set by the previous decision.
+
+comparator_context measures the effect as the shift of the comparator's
+trip point on the real arrays and drivers, with group 8 up on one side and
+down on the other, from its trip with every group at vcm. The attempts
+below were run with an early form of that deck (the same sequence and
+two-point trip) on the schematic at reltol 1e-5. The worst of the two
+directions is given in LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Attempt
+     - typical
+     - slow
+     - fast
+   * - Drivers as designed (vrefp PMOS 1 um per scale unit)
+     - 0.164
+     -
+     -
+   * - Two NMOS dummies on each input, S/D on eval, 2 to 8 um
+     - 0.19 to 0.28 (reltol 1e-4)
+     -
+     -
+   * - Input pair at L = 0.5 um
+     - 0.167 (reltol 1e-4)
+     -
+     -
+   * - Group 8 plates on an ideal 10 ohm source, one run
+     - about 0.02 (reltol 1e-4)
+     -
+     -
+   * - vrefp PMOS 2.5 um per scale unit
+     - 0.042
+     - 0.038
+     - 0.023
+   * - vrefp PMOS 2.75 um per scale unit
+     - 0.037
+     - 0.042
+     - 0.016
+   * - vrefp PMOS 3.5 um per scale unit
+     - 0.015
+     - 0.058
+     - 0.009
+   * - vrefp PMOS 2.75 um, group 8 at scale 24
+     - 0.099
+     - 0.133
+     -
+
+The ideal source shows that the drivers set the effect. Widening the
+vrefp PMOS balances the two plates, but the NMOS gate drive (vdd - vrefn)
+follows the supply while the PMOS drive (vrefp) does not, so the balance
+moves with the corner and no single width zeroes it everywhere. A wider
+whole driver made it worse, so the balance is not of on resistance alone.
+The PMOS is 2.5 um per scale unit, near the best worst case over the three
+corners, with 15% margin at typical.
+
+3.3 Offsets below 0.2 mV need a tighter reltol
+----------------------------------------------
+
+At reltol 1e-4 the mismatch-free comparator showed trip points of +0.035
+mV at typical and up to -0.14 mV at fast, and the two-point trip of
+comparator_context scattered by 0.2 mV. At reltol 1e-5 the same comparator
+trips within 0.003 mV of zero. The systematic +0.275 mV at the slow corner
+noted in the comparator design notes (section 7) is of the same size and is taken to be the
+same effect. comparator_context sets reltol 1e-5 for itself.
+
+3.4 A negative entry read as a subtraction
+------------------------------------------
+
+compose in ngspice's control language reads its list of values as
+expressions, so "a -b" becomes one entry a - b. The context deck first lost
+half its measurements that way. It now reads its shell list element by
+element ($results[n]).
+
+4 Model and logic
+=================
+
+4.1 The logic's path not expanded in a block run
+------------------------------------------------
+
+The first model_agreement run stopped with no conversion record. Its
+converter deck runs inside a command bench, through a wrapper deck that
+includes the bench's header and netlist, and ngspice left $ROOT in the
+d_cosim path of the included sar_ctrl_cosim.spice unexpanded, so the
+logic never loaded ("Unable to open input file"). signoff expands $ROOT
+in the files that a deck bench includes, but a command bench gets no such
+help. The deck runner now reads in every included file that names $ROOT,
+with the path expanded, and a test covers it.
+
+4.2 String keys in Icarus
+-------------------------
+
+The model's parameter reader first chose the parameter with a case
+statement on its string key, and Icarus 13 stopped with "%cmp/u operand
+width mismatch" at every key. The reader now compares the key with an
+if-else chain, which Icarus handles.
+
+4.3 Noise fit too close to its row
+----------------------------------
+
+The first CDF fit of the model's decisions used 25 levels over +-3 sigma
+and 400 decisions at each, and its fitted width was 4.0% from the noise
+given (row at most 5%) in both modes at the typical corner. Two hundred
+binomial draws of that design through the same fit gave a standard error
+of 1.8% on the width and a worst error of 5.2%, so the row would have been
+missed by chance. The bench now takes 1600 decisions at each of 25 levels
+over +-2.5 sigma, where the same draws gave 0.8% and 2.4% at worst.
+
+4.4 Model codes off by one at the ends of the range
+---------------------------------------------------
+
+The first model took its top-plate parasitic from the group-8 step and its
+pedestal at vcm, and its codes at +-720 mV were 1 LSB further from
+mid-scale than the transistors' at the slow and fast corners. A front-end
+run that samples near the end of the range showed that the pedestal
+changes with the input, by -1.1 to -3.0 mV/V below vcm and -0.4 to
+-0.8 mV/V above it over the three corners, which narrows the sampled
+difference by 0.08% to 0.19%. The model now takes the pedestal at vcm and at
+that input, and the parasitic from a step of the whole array over the
+same path. The codes that still differ by 1 LSB (-102 mV at every corner,
++-720 mV at the slow corner) are inputs that landed within 0.07 LSB of a
+transition in the transistor run, where the model's omissions (settling,
+kickback, the parasitic's voltage dependence) decide the code.
+
+4.5 DNL bench printed the same at every corner
+----------------------------------------------
+
+The first CI run with model_linearity stopped the sign-off with an error:
+the bench read no corner and printed the same DNL at each, which the
+sign-off refuses. The corner scales every unit capacitor alike, so the
+bench now says so as its reason to run at no corner.
+
+4.6 Logic not loaded in a clone below a capitalised folder
+----------------------------------------------------------
+
+A clean-clone CI run in a folder whose name held capital letters hung in
+model_agreement: ngspice lower-cases a .model line except a file="..."
+value, so the expanded d_cosim path in sar_ctrl_cosim.spice named a folder
+that does not exist ("Unable to open input file"), and the Icarus shim,
+left with no ports, waited without end. The deck benches were not hit,
+because signoff copies the program beside the deck. The deck runner now
+does the same: it copies each d_cosim program into the run folder, names
+it there by a relative path, and stops with an error when the program is
+missing. Tests cover the copy, a missing program and a capitalised name;
+model_agreement was run once at the typical corner from a copy of the tree
+below /work/citest/CaseCheck and printed 1 LSB, as before.

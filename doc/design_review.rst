@@ -20,8 +20,7 @@ Every finding below is folded into the plan, and none eases a limit.
 
 The table gives each failing case, its severity, the fix, and the bench or
 run that covers it. Figures are from the schematic in the CI sign-off run.
-A finding whose bench is not built yet is listed in signoff/pending and
-says so here.
+Model figures come from the real-number model in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +63,7 @@ says so here.
      - The model takes the top-plate gain and the sampling pedestal from a
        short transistor run at the same corner, and for agreement the
        offset of the mismatch-free comparator, with noise off.
-     - model_agreement at every corner (not built yet, pending)
+     - model_agreement at every corner
    * - 4
      - With the clock held at evaluation, the integration nodes discharge
        to the tail and the input pair sits in triode, so .noise has no
@@ -102,16 +101,16 @@ says so here.
      - minor
      - Cycle 0 follows cycle 15 directly while start is high.
      - the valid period in convert_fast, where the bench fails on a valid
-       pulse more than 2 ns from its 16-cycle slot; logic_bench (not built
-       yet, pending)
+       pulse more than 2 ns from its 16-cycle slot; logic_bench, which
+       checks a valid period of exactly 16 cycles
    * - 8
      - With back-to-back conversions there was no safe moment to change
        clock and mode, and a low-noise conversion clocked at 32 MHz may not
        resolve within its half period.
      - minor
      - Clock and lownoise change only in cycle 15 or while idle.
-     - convert_low_noise (own row conversion_low_noise); logic_bench (not
-       built yet, pending)
+     - convert_low_noise (own row conversion_low_noise); logic_bench, with
+       mode and clock changed in cycle 15 and while idle
    * - 9
      - A decision-time input of 1 mV can be undone by an extracted
        systematic offset of about 1.4 mV.
@@ -123,9 +122,9 @@ says so here.
      - A histogram DNL with model noise on needs 16 to 57 million
        conversions per corner to resolve 0.5 LSB.
      - minor
-     - DNL on the noiseless model, by threshold search or from the array
-       weights.
-     - model_linearity (not built yet, pending)
+     - DNL on the noiseless model, from the transition levels that its
+       weights give.
+     - model_linearity
    * - 11
      - Two full-converter benches at three corners may run past the
        default time limit of a run.
@@ -172,3 +171,126 @@ says so here.
      - All eight integer codes, the two ends included, are scored against
        the line through the end positions.
      - tests of nyala_sar.endpoint with a wrong end code
+
+3 Review of the first whole circuit
+===================================
+
+The first whole circuit, with all four analog blocks on the schematic and
+the logic in d_cosim, was read as a netlist and run as short benches, and
+the plan for the remaining work was read by a reviewer who had no part in
+it. Cases L1, L2 and L12 were run on the schematic; the others come from
+reading and arithmetic. The table below gives each case with its fix and
+the bench or row that covers it. Rows named "own" are the project's own
+rows in signoff/nyala_sar.toml; their figures are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - In fast mode the bottom plates of the switched capacitors (low_p,
+       low_n) floated and every evaluation pulled them below vss, to
+       -0.25 V and to -0.51 V at the first fast evaluation after low-noise
+       ones. The Mlow drain junction then conducted and part of Clow
+       returned in fast mode.
+     - serious
+     - Two series PMOS (Mequal, gates lownoise and eval) short each Clow in
+       fast-mode reset, so its plate starts each evaluation at di and
+       follows it down within the rails.
+     - switched_plates at every corner (own row switched_plate_min, at
+       least -0.1 V)
+   * - L2
+     - Simulation stopped with "timestep too small" at a clock corner after
+       a lownoise ramp, in the comparator bench and in the low-noise
+       conversion bench.
+     - serious
+     - Cause found in the simulator's time grid, not in the circuit (design
+       notes, section 3.1). Every bench caps its step at a value that
+       shares no grid with its edges, and no two source corners coincide.
+     - mode_change at every corner; convert_low_noise with its changes 20
+       ns into cycle 15
+   * - L3
+     - Nothing guarded the mode switch: fast mode alone met the low-noise
+       limit, and a mode switch of the wrong polarity moved no row.
+     - serious
+     - Own row: low-noise noise at most 0.8 times fast-mode noise, each the
+       total from 1 kHz up. The comparator's planted circuit fault is
+       aimed at it.
+     - comparator_noise (own row noise_ratio); fault comparator_clow_half
+   * - L4
+     - The comparator's analog configuration would hold its row only on
+       the schematic if it listed the latch, which has no layout.
+     - serious
+     - signoff/sar_comparator.toml lists sar_comparator alone, and
+       comparator_decision.sp includes the latch's netlist itself.
+     - decision_time in sar_comparator.toml, on the extracted comparator
+   * - L5
+     - CI would pass 30 minutes once the model, logic and faults land.
+     - serious
+     - Faults on short benches; the low-noise conversion bench shortened to
+       two low-noise conversions. model_linearity finds DNL from the
+       transition levels of the model's own weights, with no conversion
+       and no transistor run. Each model bench simulates only the blocks
+       that its figure needs.
+     - CI wall time in the README
+   * - L6
+     - A logic fault that drops comp_en one cycle early moves the circuit's
+       code by 1 LSB but not a model that decides at every edge.
+     - serious
+     - The model evaluates only while clk is low and comp_en is high, as
+       the clock gate does, and holds its decision otherwise. logic_bench
+       compares exact codes on the noiseless ideal model at code centres.
+     - logic_bench; the planted fault logic_comp_en_early
+   * - L7
+     - A mode-change bench that drives the comparator pin with comp_en high
+       does not reproduce the converter's sequence.
+     - serious
+     - mode_change runs sar_ctrl through its d_cosim bridges, the
+       comparator and the latch, and sweeps the lownoise input instant
+       across cycle 15 in both directions and through idle.
+     - mode_change (own rows: no wrong or unresolved decision, 13
+       conversions, 12 mode changes)
+   * - L8
+     - The crossing corners would be run whole by CI if their
+       configuration sat in signoff/.
+     - minor
+     - The crossings live in benches/crossings.toml and run from
+       ``make crossings``.
+     - Nyala-SAR corner crossings
+   * - L9
+     - sar_comparator and sar_comp_latch were typed out by Python, so the
+       schematics were not their own sources.
+     - minor
+     - Both drawn in xschem with wires and a size reason beside each
+       device; the writer and cell scripts are deleted.
+     - netlists equal device for device to those of the scripts, plus the
+       Mequal devices of L1
+   * - L10
+     - The boost capacitor was 3.2 pF for about 22 fF of gate load.
+     - minor
+     - CB is 20 x 20 um (0.6 pF), a boost loss of 3.5%.
+     - own rows switch_vgs and switch_vgd at the fast corner; the
+       conversion rows
+   * - L11
+     - The noise figures left out the part below the conversion rate,
+       which an image sensor sees as row noise.
+     - minor
+     - noise_low_noise and noise_fast are the totals from 1 kHz up; drift
+       and band are printed apart.
+     - comparator_noise
+   * - L12
+     - After the MSB decision a code 0.11 LSB above the 255/256 transition
+       returned 255. The common-mode kickback of the tail's edge became
+       differential because the two top plates saw unequal driver
+       impedances.
+     - serious
+     - The vrefp PMOS of each driver is 2.5 times wider, which balances the
+       kickback seen on a plate held at vrefp against one held at vrefn
+       (design notes, section 3.2).
+     - comparator_context at every corner (own row residue_shift, at most
+       0.05 LSB); the conversion rows
