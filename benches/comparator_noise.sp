@@ -104,6 +104,8 @@ set trip_l = "$&trip_l"
 * From the evaluation edge at the comparator's eval pin to the mean of
 * di_p and di_n falling through the trip point. Fast mode is read on its
 * second evaluation, low-noise mode on its first, each after a settled reset.
+* Both windows end by 68 ns at every corner, so the transient stops at
+* 76 ns, before the fast comparator's third evaluation at 78 ns.
 * A 1 MH inductor stalls the transient at its first step, so the hold
 * paths are shorted meanwhile.
 alter lhold_fp = 1n
@@ -111,7 +113,7 @@ alter lhold_fn = 1n
 alter lhold_lp = 1n
 alter lhold_ln = 1n
 save v(vdd) v(eval_f) v(eval_l) v(xcmp_f.di_p) v(xcmp_f.di_n) v(xcmp_l.di_p) v(xcmp_l.di_n)
-tran 5p 125n 0 4.937p
+tran 5p 76n 0 4.937p
 let di_f = (v(xcmp_f.di_p) + v(xcmp_f.di_n)) / 2
 let di_l = (v(xcmp_l.di_p) + v(xcmp_l.di_n)) / 2
 

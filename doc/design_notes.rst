@@ -258,3 +258,31 @@ it there by a relative path, and stops with an error when the program is
 missing. Tests cover the copy, a missing program and a capitalised name;
 model_agreement was run once at the typical corner from a copy of the tree
 below /work/citest/CaseCheck and printed 1 LSB, as before.
+
+5 Sign-off run time
+===================
+
+5.1 CI over 30 minutes on a slower machine
+------------------------------------------
+
+A clean-clone CI run of revision f3c45ed passed but took 1843 s on 8
+cores, over the 30 minutes that CI may take. Earlier clean-clone runs of
+the same benches had taken 1390 s and 1047 s; the machine was slower this
+time, and comparator_noise alone at the typical corner took 115 s. The
+sign-off's rows took 1549 s, ended by convert_low_noise (892 s), which
+signoff started only after 11 minutes, because it starts the runs in the
+order of the rows, locked rows first. The planted comparator fault took
+229 s, two rounds of comparator_noise.
+
+Three changes, none to a tolerance:
+
+- comparator_noise ends its window transient at 76 ns instead of 125 ns.
+  Both windows end by 68 ns at every corner and nothing after them was
+  read. At the typical corner it then took 69 s instead of 115 s, and
+  printed the same figures to the last digit.
+- convert_low_noise converts one low-noise conversion between fast ones
+  (two fast, one low-noise, five fast) over 5.6 us instead of 7.1 us,
+  still changing the mode 20 ns into cycle 15 both ways. Alone at the
+  typical corner it took 640 s and printed 0.4947 LSB, as before.
+- Its row is the first of the own rows, so that it starts before the
+  other own rows' runs.

@@ -233,7 +233,9 @@ rows in signoff/nyala_sar.toml; their figures are in the datasheet.
      - CI would pass 30 minutes once the model, logic and faults land.
      - serious
      - Faults on short benches; the low-noise conversion bench shortened to
-       two low-noise conversions. model_linearity finds DNL from the
+       one low-noise conversion between fast ones, and the noise bench's
+       window transient ended after its last window (design notes, section
+       5.1). model_linearity finds DNL from the
        transition levels of the model's own weights, with no conversion
        and no transistor run. Each model bench simulates only the blocks
        that its figure needs.
