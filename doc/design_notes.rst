@@ -286,3 +286,7 @@ Three changes, none to a tolerance:
   typical corner it took 640 s and printed 0.4947 LSB, as before.
 - Its row is the first of the own rows, so that it starts before the
   other own rows' runs.
+
+The clean-clone CI run of revision 3135716, which holds these changes,
+took 1450 s: 1298 s for the rows and 109 s for the planted faults, with
+every printed figure equal to that of the 1843-s run.
