@@ -3,14 +3,11 @@
 # ------------------------------------------------------------------------
 
 import math
-import os
 import re
-import sys
-import time
 from pathlib import Path
 
 from nyala_sar import noise
-from nyala_sar.spice_run import ROOT, SpiceError, run_deck
+from nyala_sar.spice_run import ROOT, run_deck
 
 BENCHES = ROOT / "benches"
 
@@ -123,42 +120,3 @@ def frontend(folder):
         figures[f"top_step_{side}"] = step
         figures[f"swing_{side}"] = swing
     return figures
-
-
-# ------------------------------------------------------------------------
-# Command bench
-# ------------------------------------------------------------------------
-
-def _timed(name, function, *arguments):
-    start = time.monotonic()
-    result = function(*arguments)
-    print(f"{name}: {time.monotonic() - start:.1f} s")
-    return result
-
-
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise BlockError("give the run folder, or set SIGNOFF_DIR")
-
-    offsets = {mode: _timed(f"comparator_offset {mode}", comparator_offset, folder, mode == "low_noise")
-               for mode in OFFSET_MODES}
-    totals = _timed("comparator_noise", comparator_noise, folder)
-    sides = _timed("frontend", frontend, folder)
-
-    for mode in OFFSET_MODES:
-        print(f"offset_{mode}_mv = {offsets[mode] * 1e3:.4f}")
-    for mode in noise.MODES:
-        print(f"noise_{mode}_uv = {totals[mode] * 1e6:.2f}")
-    for side in ("p", "n"):
-        print(f"pedestal_{side}_mv = {sides[f'pedestal_{side}'] * 1e3:.4f}")
-        print(f"top_step_{side}_mv = {sides[f'top_step_{side}'] * 1e3:.4f}")
-        print(f"swing_{side}_mv = {sides[f'swing_{side}'] * 1e3:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (OSError, ValueError, SpiceError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        sys.exit(1)

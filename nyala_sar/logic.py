@@ -143,8 +143,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (OSError, ValueError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        sys.exit(1)
+    model.run_command(lambda: main(sys.argv), "logic")

@@ -199,6 +199,7 @@ def main(argv):
 
     print(f"noise_ratio = {figures['low_noise'][5] / figures['fast'][5]:.4f}")
 
+
 if __name__ == "__main__":
     try:
         main(sys.argv)
