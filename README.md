@@ -132,7 +132,7 @@ installing make if it is missing. It fails unless each verdict is SIGNOFF
 PASS or SIGNOFF OPEN and both targets pass. The last run ended with
 nyala_sar SIGNOFF OPEN, open only on the two layout-rule rows that the
 tool cannot judge, and sar_comparator SIGNOFF PASS. It took
-1450 s (24 minutes) on 8 cores.
+1432 s (24 minutes) on 8 cores, in a clean clone of revision 46d7397.
 
 ## Tree
 
