@@ -36,10 +36,16 @@ $(BUILD)/xschem:
 # ------------------------------------------------------------------------
 # Capacitor array, typed out by its generator
 # ------------------------------------------------------------------------
-cdac: spice/sar_cdac.spice
+cdac: $(BUILD)/spice/sar_cdac.spice
 
 spice/sar_cdac.spice: spice/make_cdac.py
 	$(PYTHON) spice/make_cdac.py > $@
+
+# The array's schematic netlist with its bottom-plate driver, whole, so
+# that a deck or an LVS run needs no other file.
+$(BUILD)/spice/sar_cdac.spice: spice/sar_cdac.spice $(BUILD)/xschem/sar_bp_driver.spice
+	mkdir -p $(dir $@)
+	cat $^ > $@
 
 # ------------------------------------------------------------------------
 # Logic for d_cosim
@@ -48,18 +54,24 @@ rtl:
 	$(MAKE) -C rtl
 
 # ------------------------------------------------------------------------
-# Comparator layout from its Magic script
+# Drawn cells from their Magic scripts
 # ------------------------------------------------------------------------
 layout:
 	$(MAKE) -C layout
 
-# The project's own LU.b and wide-metal spacing measurement. signoff takes
-# no command bench that reads no netlist, so CI runs this target as well.
+# The project's own LU.b and wide-metal spacing measurement of every drawn
+# cell. signoff takes no command bench that reads no netlist, so CI runs
+# this target as well.
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+
 rules: layout
-	$(PYTHON) layout/rule_check.py $(BUILD)/layout/sar_comparator.gds sar_comparator > $(BUILD)/layout_rules.txt
-	cat $(BUILD)/layout_rules.txt
-	grep -q '^lu_b_violations = 0$$' $(BUILD)/layout_rules.txt
-	grep -q '^wide_metal_space_violations = 0$$' $(BUILD)/layout_rules.txt
+	@for cell in $(DRAWN); do \
+	    echo "== $$cell"; \
+	    $(PYTHON) layout/rule_check.py $(BUILD)/layout/$$cell.gds $$cell > $(BUILD)/layout_rules_$$cell.txt || exit 1; \
+	    cat $(BUILD)/layout_rules_$$cell.txt; \
+	    grep -q '^lu_b_violations = 0$$' $(BUILD)/layout_rules_$$cell.txt || exit 1; \
+	    grep -q '^wide_metal_space_violations = 0$$' $(BUILD)/layout_rules_$$cell.txt || exit 1; \
+	done
 
 # ------------------------------------------------------------------------
 # Sign-off and tests

@@ -2,7 +2,7 @@
 * Sampling switch oxide stress over three sequences
 * ------------------------------------------------------------------------
 
-.include $ROOT/spice/sar_cdac.spice
+.include $ROOT/build/spice/sar_cdac.spice
 
 * ------------------------------------------------------------------------
 * Supply and references

@@ -2,7 +2,7 @@
 * Comparator trip point on the arrays after the MSB step
 * ------------------------------------------------------------------------
 
-.include $ROOT/spice/sar_cdac.spice
+.include $ROOT/build/spice/sar_cdac.spice
 
 * The trip shifts under study are tens of microvolts, below what the
 * default reltol of 1e-4 resolves on the integration nodes (a

@@ -2,7 +2,7 @@
 * Eight fast-mode conversions from power-up
 * ------------------------------------------------------------------------
 
-.include $ROOT/spice/sar_cdac.spice
+.include $ROOT/build/spice/sar_cdac.spice
 .include $ROOT/spice/nyala_sar_analog.spice
 .include $ROOT/spice/sar_ctrl_cosim.spice
 

@@ -2,7 +2,7 @@
 * Settling of the 256-unit DAC step, both sides
 * ------------------------------------------------------------------------
 
-.include $ROOT/spice/sar_cdac.spice
+.include $ROOT/build/spice/sar_cdac.spice
 
 * ------------------------------------------------------------------------
 * Supply and references

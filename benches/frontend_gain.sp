@@ -2,7 +2,7 @@
 * Sampling pedestal and top-plate step of the whole array, both sides
 * ------------------------------------------------------------------------
 
-.include $ROOT/spice/sar_cdac.spice
+.include $ROOT/build/spice/sar_cdac.spice
 .include $ROOT/spice/nyala_sar_analog.spice
 
 * ------------------------------------------------------------------------

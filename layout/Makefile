@@ -1,5 +1,5 @@
 # Makefile ---------------------------------------------------------------
-# Comparator layout from its Magic script
+# Drawn cells from their Magic scripts
 # ------------------------------------------------------------------------
 
 # Paths hold whether this file runs under make -C layout or is included
@@ -13,8 +13,8 @@ export PDK_ROOT
 PYTHON      ?= python3
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_OUT  := $(ROOT)/build/layout
-LAYOUT_GDS  := $(LAYOUT_OUT)/sar_comparator.gds
-LAYOUT_PNG  := $(ROOT)/doc/sar_comparator_layout.png
+CELLS       := $(basename $(notdir $(wildcard $(ROOT)/layout/*.tcl)))
+LAYOUT_GDS  := $(CELLS:%=$(LAYOUT_OUT)/%.gds)
 
 .PHONY: layout layout-png layout-clean
 .DELETE_ON_ERROR:
@@ -22,17 +22,17 @@ LAYOUT_PNG  := $(ROOT)/doc/sar_comparator_layout.png
 layout: $(LAYOUT_GDS)
 
 # Magic carries on past a Tcl error, so a missing GDS is the failure sign;
-# the script exits non-zero on its own DRC errors.
-$(LAYOUT_GDS): $(ROOT)/layout/sar_comparator.tcl
+# each script exits non-zero on its own DRC errors.
+$(LAYOUT_OUT)/%.gds: $(ROOT)/layout/%.tcl
 	mkdir -p $(LAYOUT_OUT)
 	rm -f $@
-	cd $(ROOT) && magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_comparator.tcl \
-	    < /dev/null > $(LAYOUT_OUT)/sar_comparator.log 2>&1
-	@grep "Magic DRC errors" $(LAYOUT_OUT)/sar_comparator.log
-	@test -s $@ || { echo "magic wrote no $@; see $(LAYOUT_OUT)/sar_comparator.log"; exit 1; }
+	cd $(ROOT) && magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	    < /dev/null > $(LAYOUT_OUT)/$*.log 2>&1
+	@grep "Magic DRC errors" $(LAYOUT_OUT)/$*.log
+	@test -s $@ || { echo "magic wrote no $@; see $(LAYOUT_OUT)/$*.log"; exit 1; }
 
 layout-png: $(LAYOUT_GDS)
-	cd $(ROOT) && $(PYTHON) layout/plot_layout.py
+	cd $(ROOT) && for cell in $(CELLS); do $(PYTHON) layout/plot_layout.py $$cell || exit 1; done
 
 layout-clean:
-	rm -f $(LAYOUT_OUT)/sar_comparator.gds $(LAYOUT_OUT)/sar_comparator.mag $(LAYOUT_OUT)/sar_comparator.log
+	rm -f $(CELLS:%=$(LAYOUT_OUT)/%.gds) $(CELLS:%=$(LAYOUT_OUT)/%.mag) $(CELLS:%=$(LAYOUT_OUT)/%.log)

@@ -1,5 +1,5 @@
 # plot_layout.py ---------------------------------------------------------
-# Datasheet picture, made by: python3 layout/plot_layout.py
+# Datasheet picture, made by: python3 layout/plot_layout.py CELL
 # ------------------------------------------------------------------------
 
 import os
@@ -8,8 +8,6 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "sar_comparator.gds")
-PNG = os.path.join(ROOT, "doc", "sar_comparator_layout.png")
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 WIDTH = 800
@@ -23,9 +21,19 @@ TOP_METAL = 126
 TOP_METAL_COLOUR = 0xC08020
 
 
-def main():
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 layout/plot_layout.py CELL", file=sys.stderr)
+        return 2
+    cell = argv[0]
+    gds = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    png = os.path.join(ROOT, "doc", f"{cell}_layout.png")
+    if not os.path.isfile(gds):
+        print(f"plot_layout: no {gds}", file=sys.stderr)
+        return 1
+
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
 
@@ -39,10 +47,10 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(PNG, WIDTH, HEIGHT)
-    print(f"wrote {os.path.relpath(PNG, ROOT)}, {os.path.getsize(PNG) // 1024} kB")
+    view.save_image(png, WIDTH, HEIGHT)
+    print(f"wrote {os.path.relpath(png, ROOT)}, {os.path.getsize(png) // 1024} kB")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
