@@ -40,7 +40,6 @@ T {as Mlatch_q_nb} 1120 305 0 0 0.2 0.2 {}
 T {one flip-flop input} 1350 85 0 0 0.2 0.2 {}
 T {as Mout_drv_p,
 half the width} 1330 255 0 0 0.2 0.2 {}
-T {estimated wire load} 1455 290 0 0 0.2 0.2 {}
 
 N -160 -500 20 -500 {lab=vdd}
 N 20 -500 60 -500 {lab=vdd}
@@ -155,7 +154,6 @@ N 940 360 1060 360 {lab=vss}
 N 1060 360 1100 360 {lab=vss}
 N 1100 360 1300 360 {lab=vss}
 N 1300 360 1320 360 {lab=vss}
-N 1320 360 1440 360 {lab=vss}
 N 200 60 300 60 {lab=outn}
 N 340 0 340 30 {lab=vdd}
 N 340 60 380 60 {lab=vdd}
@@ -210,10 +208,7 @@ N 1300 240 1320 240 {lab=vss}
 N 1320 240 1320 360 {lab=vss}
 N 1300 130 1300 170 {lab=decision}
 N 1300 170 1300 210 {lab=decision}
-N 1300 170 1440 170 {lab=decision}
-N 1440 170 1440 220 {lab=decision}
-N 1440 280 1440 360 {lab=vss}
-N 1440 170 1540 170 {lab=decision}
+N 1300 170 1540 170 {lab=decision}
 
 C {devices/ipin.sym} 200 -440 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -160 -330 0 0 {name=p2 lab=comp_en}
@@ -247,7 +242,6 @@ C {nfet.sym} 1040 290 0 0 {name=Mlatch_qb_na w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 C {nfet.sym} 880 290 0 0 {name=Mlatch_qb_nb w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {pfet.sym} 1280 100 0 0 {name=Mout_drv_p w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {nfet.sym} 1280 240 0 0 {name=Mout_drv_n w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/cap_cpara.sym} 1440 250 0 0 {name=Cwire_decision model=cparasitic C=3f spiceprefix=X}
 
 C {devices/lab_wire.sym} 130 -330 0 0 {name=l1 lab=comp_en_b}
 C {devices/lab_wire.sym} 340 -385 0 1 {name=l2 lab=gate_mid}
