@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------
 
 .include $ROOT/build/spice/sar_cdac.spice
+.include $ROOT/build/xschem/sar_bootstrap.spice
 
 * ------------------------------------------------------------------------
 * Supply and references

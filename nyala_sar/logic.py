@@ -4,8 +4,10 @@
 """Command benches logic_bench and logic_reset.
 
 Both run rtl/sar_ctrl.sv around nyala_sar_model with the ideal array: the
-units of sar_cdac from $SIGNOFF_NETLIST, with no mismatch, parasitic,
-pedestal, offset or noise, so every code is exact at its centre.
+units of sar_cdac from $SIGNOFF_NETLIST and, when it is extracted, each
+group's wiring to the top plate, with no mismatch, parasitic, pedestal,
+offset or noise, so every code sits at its centre, off only by the
+wiring's small nominal INL.
 """
 
 import os
@@ -72,8 +74,8 @@ def findings(text):
 # ------------------------------------------------------------------------
 
 def write_ideal_params(folder, netlist, references):
-    groups = model.read_array(netlist)
-    units = model.draw_units(groups, 0.0, np.random.default_rng(SEED))
+    array = model.read_array(netlist)
+    units = model.draw_units(array, 0.0, np.random.default_rng(SEED))
     path = os.path.join(folder, "logic_params.txt")
     model.write_params(path, units, units, references)
     return path

@@ -6,9 +6,12 @@
 The unit capacitors come from the array's netlist, one side of which is
 the subcircuit sar_cdac; both sides are instances of it. Each unit is drawn
 with the kit's cap_cmim area mismatch, a relative sigma of A / sqrt(area)
-with A read from the kit's capacitor mismatch library.
+with A read from the kit's capacitor mismatch library. In an extracted
+array the wiring capacitance between the top plate and a group's bottom
+plate moves with that group, so it joins the group's weight, undrawn.
 """
 
+import dataclasses
 import math
 import os
 import re
@@ -17,7 +20,7 @@ import sys
 
 import numpy as np
 
-from nyala_sar.netlist import NetlistError, read_subcircuits, spice_number
+from nyala_sar.netlist import NetlistError, read_netlist, spice_number
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 IVERILOG = os.environ.get("IVERILOG", "/usr/local/bin/iverilog")
@@ -43,43 +46,106 @@ class ModelError(ValueError):
 # Array netlist
 # ------------------------------------------------------------------------
 
-def read_array(path):
-    """Return {group: [(w_um, l_um), ...]} and the dummy units of sar_cdac.
+@dataclasses.dataclass
+class Array:
+    """One side of the array as its netlist draws it.
 
-    Group -1 holds the dummy units, whose plates rest at vcm.
+    units holds {group: [(w_um, l_um), ...]}, group -1 the dummy units,
+    whose plates rest at vcm. group_wiring holds {group: F} between the top
+    plate and the group's bottom plate, top_wiring {net: F} between the top
+    plate and every other net.
+    """
+    units:        dict
+    group_wiring: dict = dataclasses.field(default_factory=dict)
+    top_wiring:   dict = dataclasses.field(default_factory=dict)
+
+
+def read_array(path):
+    """Return the Array of subcircuit sar_cdac, schematic or extracted.
+
+    A cap_cmim with both plates on one net is a shorted dummy of the ring
+    and carries no charge.
     """
     try:
-        cells = read_subcircuits([path])
-        instances = cells["sar_cdac"][2] if "sar_cdac" in cells else []
-        groups = {}
-        for name, nodes, cell, params in instances:
-            if cell != "cap_cmim":
-                continue
-            if len(nodes) != 2 or nodes[0] != "top":
-                raise ModelError(f"array unit {name} not on the top plate")
-            if "w" not in params or "l" not in params:
-                raise ModelError(f"array unit {name} without w and l")
-            if any(key in params for key in ("m", "mult")):
-                raise ModelError(f"array unit {name} with a multiplier")
-            size = (spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6)
-
-            bottom = nodes[1]
-            if bottom == "vcm":
-                group = -1
-            else:
-                match = re.fullmatch(r"b([0-9]+)", bottom)
-                if not match or int(match.group(1)) >= GROUPS:
-                    raise ModelError(f"array unit {name} on an unknown bottom plate {bottom!r}")
-                group = int(match.group(1))
-            groups.setdefault(group, []).append(size)
+        cells, capacitors = read_netlist([path])
     except OSError as error:
         raise ModelError(f"cannot read the array netlist: {error}") from error
     except NetlistError as error:
         raise ModelError(f"array netlist: {error}") from error
 
-    if not groups:
+    instances = cells["sar_cdac"][2] if "sar_cdac" in cells else []
+    units = {}
+    for name, nodes, cell, params in instances:
+        if cell != "cap_cmim":
+            continue
+        if len(nodes) == 2 and nodes[0] == nodes[1]:
+            continue
+        if len(nodes) != 2 or nodes[0] != "top":
+            raise ModelError(f"array unit {name} not on the top plate")
+        if "w" not in params or "l" not in params:
+            raise ModelError(f"array unit {name} without w and l")
+        if any(key in params for key in ("m", "mult")):
+            raise ModelError(f"array unit {name} with a multiplier")
+        try:
+            size = (spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6)
+        except NetlistError as error:
+            raise ModelError(f"array unit {name}: {error}") from error
+        group = bottom_plate_group(nodes[1])
+        if group is None:
+            raise ModelError(f"array unit {name} on an unknown bottom plate {nodes[1]!r}")
+        units.setdefault(group, []).append(size)
+    if not units:
         raise ModelError(f"{path}: no sar_cdac units found")
-    return groups
+
+    array = Array(units)
+    for _, first, second, value in capacitors.get("sar_cdac", []):
+        if first == second or "top" not in (first, second):
+            continue
+        other = second if first == "top" else first
+        group = bottom_plate_group(other)
+        if group is not None and group >= 0:
+            array.group_wiring[group] = array.group_wiring.get(group, 0.0) + value
+        else:
+            array.top_wiring[other] = array.top_wiring.get(other, 0.0) + value
+    return array
+
+
+def bottom_plate_group(net):
+    """Return the group whose bottom plate is net, -1 for vcm, None for others."""
+    if net == "vcm":
+        return -1
+    match = re.fullmatch(r"b([0-9]+)", net)
+    if match and int(match.group(1)) < GROUPS:
+        return int(match.group(1))
+    return None
+
+
+def array_capacitance(array):
+    """Return the nominal capacitance (F) of every unit and group wire."""
+    units = sum(unit_capacitance(w_um, l_um) for sizes in array.units.values() for w_um, l_um in sizes)
+    return units + sum(array.group_wiring.values())
+
+
+def describe_array(array):
+    """Return lines on the array's units and wiring, for a bench's log."""
+    counts = ", ".join(f"{'dummy' if group < 0 else f'b{group}'} {len(array.units[group])}"
+                       for group in sorted(array.units, reverse=True))
+    lines = [f"model: array units {counts}"]
+    if not array.group_wiring and not array.top_wiring:
+        return lines + ["model: no wiring capacitance on the top plate in the netlist"]
+
+    if array.group_wiring:
+        wiring = ", ".join(f"b{group} {array.group_wiring[group] * 1e15:.3f}"
+                           for group in sorted(array.group_wiring, reverse=True))
+        lines.append(f"model: wiring from the top plate to each group's plate (fF), in its weight: {wiring}")
+    total = sum(array.top_wiring.values())
+    capacitance = array_capacitance(array)
+    largest = sorted(array.top_wiring.items(), key=lambda item: -item[1])[:3]
+    nets = "".join(f", {net} {value * 1e15:.2f} fF" for net, value in largest)
+    lines.append(f"model: top-plate wiring to other nets {total * 1e15:.2f} fF, "
+                 f"{total / capacitance * 100:.2f}% of the array's {capacitance * 1e15:.1f} fF{nets}, "
+                 f"left to the top-plate parasitic")
+    return lines
 
 
 def unit_capacitance(w_um, l_um):
@@ -105,13 +171,19 @@ def kit_area_mismatch(pdk_root=None):
     return float(match.group(1))
 
 
-def draw_units(groups, area_mismatch, rng):
-    """Return [(group, capacitance F)] for one side, each unit drawn."""
+def draw_units(array, area_mismatch, rng):
+    """Return [(group, capacitance F)] for one side, each unit drawn.
+
+    Each group's wiring follows its units as one more entry, undrawn, so
+    the draws of a seed do not depend on the wiring.
+    """
     units = []
-    for group in sorted(groups):
-        for w_um, l_um in groups[group]:
+    for group in sorted(array.units):
+        for w_um, l_um in array.units[group]:
             sigma = area_mismatch / math.sqrt(w_um * l_um) if area_mismatch else 0.0
             units.append((group, unit_capacitance(w_um, l_um) * (1.0 + sigma * rng.standard_normal())))
+    for group in sorted(array.group_wiring):
+        units.append((group, array.group_wiring[group]))
     return units
 
 
@@ -262,3 +334,16 @@ def linearity(levels):
     dnl = np.diff(levels) / lsb - 1.0
     inl = (levels - levels[0]) / lsb - np.arange(1023)
     return dnl, inl
+
+
+def nominal_linearity(folder, array, references):
+    """Return (DNL, INL) in LSB of the array as read, with no mismatch.
+
+    Both sides hold the units at their nominal value and the group wiring,
+    in one instance of the same transition-level run as the drawn ones.
+    """
+    os.makedirs(folder, exist_ok=True)
+    units = draw_units(array, 0.0, np.random.default_rng(0))
+    prefix = os.path.join(folder, "nominal")
+    write_params(f"{prefix}_0.txt", units, units, references)
+    return linearity(transition_levels(folder, prefix, 1)[0])

@@ -11,7 +11,9 @@ the front-end block run (the gain over the path of a conversion near the
 end of the range), and the trip
 point of the mismatch-free comparator from its bisection, both at this
 corner. Its units are the array's netlist values without mismatch, as in
-the transistor run.
+the transistor run, each group with its wiring to the top plate when the
+array is extracted. The top plate's wiring to other nets is left to the
+parasitic from the front-end run, which holds it already.
 """
 
 import os
@@ -33,10 +35,10 @@ def main():
     front = blocks.frontend(os.path.join(folder, "frontend"))
     offset = blocks.comparator_offset(os.path.join(folder, "offset_fast"), lownoise=False)
 
-    groups = model.read_array(netlist)
+    array = model.read_array(netlist)
     rng = np.random.default_rng(0)
-    units_p = model.draw_units(groups, 0.0, rng)
-    units_n = model.draw_units(groups, 0.0, rng)
+    units_p = model.draw_units(array, 0.0, rng)
+    units_n = model.draw_units(array, 0.0, rng)
     c_par_p = model.top_plate_parasitic(units_p, front["top_step_p"], front["swing_p"])
     c_par_n = model.top_plate_parasitic(units_n, front["top_step_n"], front["swing_n"])
 
@@ -48,6 +50,8 @@ def main():
                        offset_fast=offset, offset_low_noise=offset)
     model_codes = model.convert(folder, params_path, np.array(inputs), [False] * len(inputs))
 
+    for line in model.describe_array(array):
+        print(line)
     print(f"model: top-plate parasitic {c_par_p * 1e15:.1f} fF and {c_par_n * 1e15:.1f} fF, "
           f"pedestal {front['pedestal_p'] * 1e3:+.3f} mV and {front['pedestal_n'] * 1e3:+.3f} mV "
           f"at vcm, changing by {front['pedestal_slope_p'] * 1e3:+.2f} mV/V and "

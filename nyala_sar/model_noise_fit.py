@@ -33,10 +33,10 @@ def main():
         "low_noise": blocks.comparator_offset(os.path.join(folder, "offset_low_noise"), lownoise=True),
     }
 
-    groups = model.read_array(netlist)
+    array = model.read_array(netlist)
     rng = np.random.default_rng(0)
-    units_p = model.draw_units(groups, 0.0, rng)
-    units_n = model.draw_units(groups, 0.0, rng)
+    units_p = model.draw_units(array, 0.0, rng)
+    units_n = model.draw_units(array, 0.0, rng)
 
     # Each mode draws its own noise sequence
     for mode, low_noise, seed in (("fast", False, NOISE_SEED), ("low_noise", True, NOISE_SEED + 1)):

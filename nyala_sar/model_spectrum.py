@@ -34,11 +34,11 @@ def main():
     folder, netlist, references = model.bench_environment()
 
     noise = blocks.comparator_noise(os.path.join(folder, "noise"))
-    groups = model.read_array(netlist)
+    array = model.read_array(netlist)
     area_mismatch = model.kit_area_mismatch()
     rng = np.random.default_rng(SEED)
-    units_p = model.draw_units(groups, area_mismatch, rng)
-    units_n = model.draw_units(groups, area_mismatch, rng)
+    units_p = model.draw_units(array, area_mismatch, rng)
+    units_n = model.draw_units(array, area_mismatch, rng)
     params_path = os.path.join(folder, "model_params.txt")
     model.write_params(params_path, units_p, units_n, references,
                        noise_fast=noise["fast"], noise_low_noise=noise["low_noise"],

@@ -4,9 +4,10 @@
 """Reader of the SPICE netlists that the model and the flow's loads take in.
 
 Every subcircuit becomes its ports, its default parameters and its X and M
-instances, with continuation lines joined and the text in lower case.
-Values are SPICE numbers such as 0.5u or parameter expressions such as
-'0.5u*scale'.
+instances, with continuation lines joined and the text in lower case, and
+separately its capacitors, such as the wiring capacitance of an extracted
+cell. Values are SPICE numbers such as 0.5u or parameter expressions such
+as '0.5u*scale'.
 """
 
 import ast
@@ -114,7 +115,18 @@ def read_subcircuits(paths):
     An instance is (name, nodes, cell, parameters) for every X or M line.
     A subcircuit defined twice must be the same both times.
     """
+    return read_netlist(paths)[0]
+
+
+def read_netlist(paths):
+    """Return the subcircuits, as read_subcircuits, and their capacitors.
+
+    The capacitors are {name: [(element, node, node, farads), ...]}, one
+    entry for every C line of a subcircuit. A C line must be two nodes and
+    a plain value, as an extraction writes it.
+    """
     cells = {}
+    capacitors = {}
     for path in paths:
         current = None
         for number, text in _lines(path):
@@ -127,14 +139,16 @@ def read_subcircuits(paths):
                     raise NetlistError(f"{path}:{number}: .subckt with no name")
                 ports = [word for word in words[2:] if "=" not in word and word != "params:"]
                 defaults = _parameters(words[2:], path, number)
-                current = (words[1], ports, defaults, [])
+                current = (words[1], ports, defaults, [], [])
             elif keyword == ".ends":
                 if not current:
                     raise NetlistError(f"{path}:{number}: .ends with no .subckt")
-                name, ports, defaults, instances = current
-                if name in cells and cells[name] != (ports, defaults, instances):
+                name, ports, defaults, instances, elements = current
+                if name in cells and (cells[name] != (ports, defaults, instances)
+                                      or capacitors[name] != elements):
                     raise NetlistError(f"{path}:{number}: {name} is defined twice, differently")
                 cells[name] = (ports, defaults, instances)
+                capacitors[name] = elements
                 current = None
             elif current and keyword[0] in "xm":
                 nodes = [word for word in words[1:] if "=" not in word]
@@ -142,9 +156,21 @@ def read_subcircuits(paths):
                     raise NetlistError(f"{path}:{number}: instance {keyword} has no cell")
                 parameters = _parameters(words[1:], path, number)
                 current[3].append((keyword, nodes[:-1], nodes[-1], parameters))
+            elif current and keyword[0] == "c":
+                current[4].append(_capacitor(words, path, number))
         if current:
             raise NetlistError(f"{path}: {current[0]} has no .ends")
-    return cells
+    return cells, capacitors
+
+
+def _capacitor(words, path, number):
+    if len(words) != 4 or "=" in "".join(words):
+        raise NetlistError(f"{path}:{number}: cannot read capacitor {' '.join(words)!r}")
+    try:
+        value = spice_number(words[3])
+    except NetlistError:
+        raise NetlistError(f"{path}:{number}: cannot read the value of capacitor {words[0]}") from None
+    return (words[0], words[1], words[2], value)
 
 
 def _parameters(words, path, number):

@@ -8,23 +8,15 @@ import sys
 BITS = 9
 UNIT = "cap_cmim w=2.0u l=2.0u"
 
-# Driver scale per group. The 256-unit step settles through the group 8
-# driver and the vcm gates of groups 0 to 7 in series, so groups 6 and 7
-# carry wider vcm gates than their own step would need.
+# Unit drivers per group. The 256-unit step settles through the group 8
+# drivers and the vcm gates of groups 0 to 7 in series, so groups 6 and 7
+# carry more vcm gate than their own step would need. Each unit driver is
+# its own instance, as drawn.
 SCALE = {8: 12, 7: 8, 6: 4, 5: 2, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
 
-# Bottom-plate wire per group: a 60 um trunk plus about 6 um of Metal2
-# per unit, at 0.08 fF/um.
-WIRE_FF_PER_UM = 0.08
-TRUNK_UM = 60.0
-PER_UNIT_UM = 6.0
-
-# Top-plate grid over the array, on the upper metal, estimated.
-TOP_WIRE_FF = 40.0
-
-
-def bottom_wire_ff(group):
-    return WIRE_FF_PER_UM * (TRUNK_UM + PER_UNIT_UM * 2**group)
+# Ring of dummy units round the drawn array, both plates on vss: a row of
+# 32 above and below, a column of 18 at each side.
+RING_UNITS = 2 * 32 + 2 * 18
 
 
 def main():
@@ -39,15 +31,16 @@ def main():
 
     for k in reversed(range(BITS)):
         out.write(f"\n* group {k}, {2**k} units\n")
-        out.write(f"xdrv{k} up{k} dn{k} b{k} vrefp vrefn vcm vdd vss sar_bp_driver scale={SCALE[k]}\n")
-        out.write(f"xwire_b{k} b{k} vss cparasitic c={bottom_wire_ff(k):.1f}f\n")
+        for j in range(SCALE[k]):
+            out.write(f"xdrv{k}_{j} up{k} dn{k} b{k} vrefp vrefn vcm vdd vss sar_bp_driver\n")
         for i in range(2**k):
             out.write(f"xc{k}_{i} top b{k} {UNIT}\n")
 
     out.write("\n* dummy unit\n")
     out.write(f"xc_dummy top vcm {UNIT}\n")
-    out.write("\n* top-plate grid\n")
-    out.write(f"xwire_top top vss cparasitic c={TOP_WIRE_FF:.1f}f\n")
+    out.write("\n* ring of dummy units\n")
+    for i in range(RING_UNITS):
+        out.write(f"xc_ring{i} vss vss {UNIT}\n")
     out.write("\n.ends sar_cdac\n")
 
 

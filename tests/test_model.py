@@ -19,17 +19,61 @@ REFERENCES = (1.0, 0.2, 0.6)
 # ------------------------------------------------------------------------
 
 def test_array_has_binary_groups_and_a_dummy():
-    groups = model.read_array(ARRAY)
-    assert {group: len(units) for group, units in groups.items()} == {
+    array = model.read_array(ARRAY)
+    assert {group: len(units) for group, units in array.units.items()} == {
         **{k: 2 ** k for k in range(9)}, -1: 1}
+    assert array.group_wiring == {} and array.top_wiring == {}
 
 
 def test_small_array_sizes_and_continuations():
-    groups = model.read_array(os.path.join(CASES, "model_array_small.spice"))
-    assert groups == {1: [(2.0, 2.0), (3.0, 2.0)], 0: [(2.0, 2.0)], -1: [(2.0, 2.0)]}
+    array = model.read_array(os.path.join(CASES, "model_array_small.spice"))
+    assert array.units == {1: [(2.0, 2.0), (3.0, 2.0)], 0: [(2.0, 2.0)], -1: [(2.0, 2.0)]}
+
+
+def test_extracted_array_units_and_wiring():
+    # Shorted dummies on vss and vdd are left out; top-b1 is 2 fF + 0.5 fF
+    array = model.read_array(os.path.join(CASES, "model_array_extracted.spice"))
+    assert array.units == {1: [(2.0, 2.0), (3.0, 2.0)], 0: [(2.0, 2.0)], -1: [(2.0, 2.0)]}
+    assert array.group_wiring.keys() == {0, 1}
+    assert array.group_wiring[1] == pytest.approx(2.5e-15, rel=1e-9)
+    assert array.group_wiring[0] == pytest.approx(1.25e-15, rel=1e-9)
+    assert array.top_wiring.keys() == {"vss", "vcm", "net_3_1"}
+    assert array.top_wiring["vss"] == pytest.approx(40e-15, rel=1e-9)
+    assert array.top_wiring["vcm"] == pytest.approx(0.3e-15, rel=1e-9)
+
+
+def test_group_wiring_joins_the_weight_undrawn():
+    array = model.read_array(os.path.join(CASES, "model_array_extracted.spice"))
+    unit = model.unit_capacitance(2.0, 2.0)
+    wide = model.unit_capacitance(3.0, 2.0)
+    units = model.draw_units(array, 0.0, np.random.default_rng(0))
+    weight = {group: sum(value for g, value in units if g == group) for group in (-1, 0, 1)}
+    assert weight[1] == pytest.approx(unit + wide + 2.5e-15, rel=1e-12)
+    assert weight[0] == pytest.approx(unit + 1.25e-15, rel=1e-12)
+    assert weight[-1] == pytest.approx(unit, rel=1e-12)
+    assert model.array_capacitance(array) == pytest.approx(3 * unit + wide + 3.75e-15, rel=1e-12)
+
+    # The wiring draws no number, so each seed gives the same units with or without it
+    drawn = model.draw_units(array, 0.01, np.random.default_rng(4))
+    bare = model.draw_units(model.Array(array.units), 0.01, np.random.default_rng(4))
+    assert drawn[:len(bare)] == bare
+    assert [group for group, _ in drawn[len(bare):]] == [0, 1]
+    assert [value for _, value in drawn[len(bare):]] == pytest.approx([1.25e-15, 2.5e-15], rel=1e-12)
+
+
+def test_top_plate_wiring_share_is_printed():
+    array = model.read_array(os.path.join(CASES, "model_array_extracted.spice"))
+    text = "\n".join(model.describe_array(array))
+    share = 40.4e-15 / model.array_capacitance(array) * 100
+    assert f"top-plate wiring to other nets 40.40 fF, {share:.2f}%" in text
+    assert "b1 2.500, b0 1.250" in text
 
 
 @pytest.mark.parametrize("name", ["model_array_multiplier.spice", "model_array_unknown_plate.spice",
+                                  "model_array_extracted_unknown_net.spice",
+                                  "model_array_extracted_garbled.spice",
+                                  "model_array_extracted_no_value.spice",
+                                  "model_array_extracted_ring_only.spice",
                                   "missing.spice"])
 def test_bad_array_fails(name):
     with pytest.raises(model.ModelError):
@@ -55,7 +99,7 @@ def test_unit_sigma_follows_area():
     # 2 um x 2 um units: 1% / sqrt(4) = 0.5%; 4 um x 4 um: 0.25%
     rng = np.random.default_rng(3)
     for side, expected in ((2.0, 0.005), (4.0, 0.0025)):
-        units = model.draw_units({0: [(side, side)] * 20000}, 0.01, rng)
+        units = model.draw_units(model.Array({0: [(side, side)] * 20000}), 0.01, rng)
         values = np.array([value for _, value in units]) / model.unit_capacitance(side, side)
         assert values.std() == pytest.approx(expected, rel=0.03)
         assert values.mean() == pytest.approx(1.0, abs=1e-3)
@@ -101,10 +145,10 @@ def test_top_plate_parasitic_known_answer():
 # ------------------------------------------------------------------------
 
 def _params(path, sigma=0.0, seed=5, **values):
-    groups = model.read_array(ARRAY)
+    array = model.read_array(ARRAY)
     rng = np.random.default_rng(seed)
-    units_p = model.draw_units(groups, sigma, rng)
-    units_n = model.draw_units(groups, sigma, rng)
+    units_p = model.draw_units(array, sigma, rng)
+    units_n = model.draw_units(array, sigma, rng)
     model.write_params(str(path), units_p, units_n, REFERENCES, **values)
 
 
@@ -144,3 +188,28 @@ def test_short_parameter_file_fails(tmp_path):
     (tmp_path / "short.txt").write_text("\n".join(lines[:-10]) + "\n")
     with pytest.raises(model.ModelError):
         model.convert(str(tmp_path), str(tmp_path / "short.txt"), np.array([0.0]), [False])
+
+
+def test_nominal_dnl_of_group_8_wiring(tmp_path):
+    # Two units of wiring on group 8 widen codes 511 and 512 by 2 units,
+    # in an end-point LSB of (1022 + 2 * 2) / 1022 units: DNL there is
+    # 3 * 511 / 513 - 1 = 1020 / 513, elsewhere 511 / 513 - 1 = -2 / 513.
+    # INL is -1020 / 513 at the step to 511 and +1020 / 513 at 513.
+    units = {k: [(2.0, 2.0)] * 2 ** k for k in range(9)}
+    units[-1] = [(2.0, 2.0)]
+    array = model.Array(units, {8: 2 * model.unit_capacitance(2.0, 2.0)})
+    dnl, inl = model.nominal_linearity(str(tmp_path), array, REFERENCES)
+    assert dnl[510] == pytest.approx(1020 / 513, abs=1e-5)
+    assert dnl[511] == pytest.approx(1020 / 513, abs=1e-5)
+    others = np.delete(dnl, [510, 511])
+    assert np.allclose(others, -2 / 513, atol=1e-5)
+    assert inl[510] == pytest.approx(-1020 / 513, abs=1e-5)
+    assert inl[512] == pytest.approx(1020 / 513, abs=1e-5)
+    assert np.abs(inl).max() == pytest.approx(1020 / 513, abs=1e-5)
+
+
+def test_nominal_dnl_of_plain_array_is_zero(tmp_path):
+    units = {k: [(2.0, 2.0)] * 2 ** k for k in range(9)}
+    units[-1] = [(2.0, 2.0)]
+    dnl, inl = model.nominal_linearity(str(tmp_path), model.Array(units), REFERENCES)
+    assert np.abs(dnl).max() < 1e-6 and np.abs(inl).max() < 1e-6
