@@ -101,8 +101,10 @@ set trip_l = "$&trip_l"
 * ------------------------------------------------------------------------
 * Windows
 * ------------------------------------------------------------------------
-* From the evaluation edge at the comparator's eval pin to the mean of
-* di_p and di_n falling through the trip point. Fast mode is read on its
+* From the release of the precharge (the comparator's release node rising
+* through vdd/2, some 1 ns after its eval pin) to the mean of di_p and
+* di_n falling through the trip point. Before the release the precharge
+* devices hold di_p and di_n, so nothing is integrated. Fast mode is read on its
 * second evaluation, low-noise mode on its first, each after a settled reset.
 * Both windows end by 68 ns at every corner, so the transient stops at
 * 76 ns, before the fast comparator's third evaluation at 78 ns.
@@ -112,12 +114,12 @@ alter lhold_fp = 1n
 alter lhold_fn = 1n
 alter lhold_lp = 1n
 alter lhold_ln = 1n
-save v(vdd) v(eval_f) v(eval_l) v(xcmp_f.di_p) v(xcmp_f.di_n) v(xcmp_l.di_p) v(xcmp_l.di_n)
+save v(vdd) v(xcmp_f.release) v(xcmp_l.release) v(xcmp_f.di_p) v(xcmp_f.di_n) v(xcmp_l.di_p) v(xcmp_l.di_n)
 tran 5p 76n 0 4.937p
 let di_f = (v(xcmp_f.di_p) + v(xcmp_f.di_n)) / 2
 let di_l = (v(xcmp_l.di_p) + v(xcmp_l.di_n)) / 2
 
-meas tran edge_f when v(eval_f)=$half rise=2
+meas tran edge_f when v(xcmp_f.release)=$half rise=2
 set edge_f = "$&edge_f"
 meas tran trip_time_f when di_f=$trip_f fall=1 td=$edge_f
 let window_f = trip_time_f - edge_f
@@ -131,7 +133,7 @@ set din_f = "$&din_f"
 let hold_f = (dip_f + din_f) / 2
 set hold_f = "$&hold_f"
 
-meas tran edge_l when v(eval_l)=$half rise=1
+meas tran edge_l when v(xcmp_l.release)=$half rise=1
 set edge_l = "$&edge_l"
 meas tran trip_time_l when di_l=$trip_l fall=1 td=$edge_l
 let window_l = trip_time_l - edge_l

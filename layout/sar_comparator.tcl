@@ -12,6 +12,10 @@ file mkdir $out
 set input_w         8.0
 set input_l         1.0
 set input_fingers   4
+# Cascode fingers as wide as the pair's, at the shortest length: little C on di
+set cascode_w       4.0
+set cascode_l       0.13
+set cascode_fingers 2
 set tail_low_w      0.5
 set tail_low_l      2.0
 set tail_fast_w     0.5
@@ -20,7 +24,8 @@ set gate_n_w        0.5
 set gate_n_l        0.13
 set gate_p_w        1.0
 set gate_p_l        0.13
-set pre_w           0.5
+# Mpre holds di within 40 mV of vdd against the pair's current until release
+set pre_w           2.0
 set pre_l           0.13
 set equal_w         0.5
 set equal_l         0.13
@@ -34,6 +39,20 @@ set latch_p_w       2.0
 set latch_p_l       0.26
 set tail_latch_w    2.0
 set tail_latch_l    0.13
+# Release delay: the long pull-up lets release_slow rise in about 1.2 ns at
+# ss and the short pull-down resets it at once; two fast stages sharpen it
+set release_slow_p_w 0.15
+set release_slow_p_l 2.0
+set release_slow_n_w 0.3
+set release_slow_n_l 0.13
+set release_inv_p_w 0.5
+set release_inv_p_l 0.13
+set release_inv_n_w 0.3
+set release_inv_n_l 0.13
+set release_drv_p_w 1.0
+set release_drv_p_l 0.13
+set release_drv_n_w 0.5
+set release_drv_n_l 0.13
 set cint_side       3.0
 set clow_side       4.4
 
@@ -91,7 +110,8 @@ proc label_on {name layer x y} {
 # Device placement
 # ------------------------------------------------------------------------
 # Generated devices are placed by channel centre, drain on the left
-# unless flipped.
+# unless flipped (1) or turned upright (90, with gate contacts on both
+# sides).
 proc sd_offset {l} {return [expr {$l / 2.0 + 0.19}]}
 proc gate_offset {w} {return [expr {$w / 2.0 + 0.22}]}
 
@@ -112,11 +132,7 @@ proc device {name kind w l nf x y {flip 0} {options {}}} {
     set ends [dict merge {topc 1 botc 1} $options]
     set y [expr {$y - 0.095 * ([dict get $ends botc] - [dict get $ends topc])}]
     box 0 0 0 0
-    if {$flip} {
-        getcell $cell h child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    }
+    getcell $cell {*}[dict get {0 {} 1 h 90 90} $flip] child 0 0 parent [um $x] [um $y]
     identify $name
 }
 
@@ -191,6 +207,11 @@ set pre_x           3.0
 set equal_x         5.2
 set gate_nor_x      4.6
 set gate_stack_x    3.0
+set cascode_x       8.8
+set release_n_x     10.3
+set release_p_x     12.0
+set slow_x          11.8
+set release_y       16.0
 
 set vss_low_y       [expr {$tail_row_y - 1.1}]
 set vss_high_y      [expr {$second_row_y - 1.6}]
@@ -205,16 +226,17 @@ set lownoise_t      [expr {$tail_row_y + 1.5}]
 set evalb_t         [expr {$tail_row_y + 2.0}]
 set shield_bottom_t [expr {$pair_y - 3.1}]
 set tail_bottom_t   [expr {$pair_y - 2.6}]
-set di_n_t          [expr {$pair_y - 2.1}]
+set cas_n_t         [expr {$pair_y - 2.1}]
 set inn_t           [expr {$pair_y - 1.6}]
 set inp_t           [expr {$pair_y + 1.6}]
-set di_p_t          [expr {$pair_y + 2.1}]
+set cas_p_t         [expr {$pair_y + 2.1}]
 set tail_top_t      [expr {$pair_y + 2.6}]
 set shield_top_t    [expr {$pair_y + 3.1}]
 set reset_t         [expr {$pair_y + 3.6}]
 set low_t           [expr {$pair_y + 4.1}]
+set eval_mid_t      [expr {$second_row_y + 1.7}]
 set lownoise_mid_t  [expr {$second_row_y + 2.2}]
-set eval_mid_t      [expr {$second_row_y + 2.7}]
+set release_t       [expr {$second_row_y + 2.7}]
 set di_top_t        [expr {$pmos_row_y + 1.4}]
 set low_top_t       [expr {$pmos_row_y + 1.9}]
 set tail_latch_t    [expr {$pmos_row_y + 2.4}]
@@ -248,7 +270,7 @@ set owners [concat dummy [lrepeat $quarter a] [lrepeat $input_fingers b] [lrepea
 set sd_net [dict create 0 tail 1 tail]
 for {set j 1} {$j <= 2 * $input_fingers} {incr j} {
     set side [lindex $owners $j]
-    set drain [expr {$side eq "a" ? "di_p" : "di_n"}]
+    set drain [expr {$side eq "a" ? "cas_p" : "cas_n"}]
     dict set sd_net [expr {$j + 1}] [expr {[dict get $sd_net $j] eq "tail" ? $drain : "tail"}]
 }
 dict set sd_net $pair_nf tail
@@ -262,8 +284,8 @@ for {set k 0} {$k <= $pair_nf} {incr k} {
             stub $x $y $tail_top_t
             stub $x $y $tail_bottom_t
         }
-        di_p {stub $x [sd_via $x $pair_y $finger_w 1] $di_p_t}
-        di_n {stub $x [sd_via $x $pair_y $finger_w -1] $di_n_t}
+        cas_p {stub $x [sd_via $x $pair_y $finger_w 1] $cas_p_t}
+        cas_n {stub $x [sd_via $x $pair_y $finger_w -1] $cas_n_t}
     }
 }
 for {set k 0} {$k < $pair_nf} {incr k} {
@@ -289,7 +311,7 @@ for {set k 0} {$k < $pair_nf} {incr k} {
 }
 set pair_edge [expr {$pair_nf / 2.0 * $pair_pitch + 0.15}]
 # Both input tracks span the outer A gates, so that each sees the same
-# length of its integration track.
+# length of its cascode track.
 set pair_end [expr {$pair_nf / 2.0 * $pair_pitch}]
 set gate_end [expr {($pair_nf / 2.0 - 1.5) * $pair_pitch}]
 foreach y [list $tail_top_t $tail_bottom_t] {
@@ -299,7 +321,7 @@ horizontal metal3 $inp_t -$gate_end $gate_end
 horizontal metal3 $inn_t -$gate_end $gate_end
 
 # Substrate shields keep the control tracks below the pair as far from
-# di_n as the reset and low tracks above it are from di_p.
+# cas_n as the reset and low tracks above it are from cas_p.
 set ring_x [expr {max($pair_edge + $ring_margin, $ring_x)}]
 foreach y [list $shield_top_t $shield_bottom_t] {
     horizontal metal3 $y -$ring_x $ring_x
@@ -314,6 +336,45 @@ foreach y [list $shield_top_t $shield_bottom_t] {
 set ring_y [expr {$pair_gate_y + 0.73}]
 box [um -$ring_x] [um [expr {$pair_y - $ring_y}]] [um $ring_x] [um [expr {$pair_y + $ring_y}]]
 sg13g2::subconn_guard_draw
+
+# ------------------------------------------------------------------------
+# Cascodes beside the pair, drains to the integration trunks
+# ------------------------------------------------------------------------
+# The cascode tracks run from the outer A drains past the trunks to the
+# cascode sources: cas_p above the pair, cas_n below it.
+set pair_drains {}
+dict for {k net} $sd_net {
+    if {$net eq "cas_p"} {
+        lappend pair_drains [expr {($k - $pair_nf / 2.0) * $pair_pitch}]
+    }
+}
+set pair_drain_x [tcl::mathfunc::max {*}$pair_drains]
+set cascode_finger [expr {$cascode_w / $cascode_fingers}]
+set cascode_pitch [expr {$cascode_l + 0.38}]
+foreach side {p n} s {-1 1} track [list $cas_p_t $cas_n_t] {
+    set x [expr {$s * $cascode_x}]
+    device Mcas_$side sg13_lv_nmos $cascode_finger $cascode_l $cascode_fingers $x $pair_y \
+        [expr {$s > 0}] {topc 1 botc 0}
+    foreach source [list [expr {$x - $cascode_pitch}] [expr {$x + $cascode_pitch}]] {
+        stub $source [sd_via $source $pair_y $cascode_finger [expr {-$s}]] $track
+    }
+    horizontal metal3 $track [expr {-$s * $pair_drain_x}] [expr {$s * ($cascode_x + $cascode_pitch)}]
+
+    # Drain on the pair's centre line, level with both cascode tracks
+    sd_via $x $pair_y $cascode_finger 0
+    vertical metal2 $x [expr {$pair_y - 0.21}] [expr {$pair_y + 0.21}]
+    via via2 $x $pair_y
+    horizontal metal3 $pair_y $x [expr {$s * $di_x}]
+    via via3 [expr {$s * $di_x}] $pair_y
+
+    # Gates joined over the channel, on a vdd trunk up to the supply rail
+    set y [expr {$pair_y + [gate_offset $cascode_finger]}]
+    rect metal1 [expr {$x - $cascode_pitch / 2.0 - 0.13}] [expr {$y - 0.08}] \
+        [expr {$x + $cascode_pitch / 2.0 + 0.13}] [expr {$y + 0.2}]
+    stack $x [expr {$y + 0.05}]
+    vertical metal4 $x [expr {$y + 0.05}] $vdd_y
+    stack $x $vdd_y
+}
 
 # ------------------------------------------------------------------------
 # Tail row: tail sources and the pull-downs of eval_fast
@@ -461,7 +522,7 @@ foreach side {p n} s {-1 1} {
     rect metal1 [expr {$source - 0.13}] $pmos_row_y [expr {$source + 0.13}] $vdd_y
     set y [expr {$pmos_row_y - [gate_offset $pre_w]}]
     gate_via $x $y -1 1
-    stub $x $y $eval_mid_t
+    stub $x $y $release_t
 
     # Mequal pair in series, low_p end outward
     set x [expr {$s * $equal_x}]
@@ -496,18 +557,6 @@ foreach net {outn outp} s {-1 1} {
     via via1 $drain $y
 }
 
-# First-stage integration tracks
-set di_p_drains {}
-dict for {k net} $sd_net {
-    if {$net eq "di_p"} {
-        lappend di_p_drains [expr {($k - $pair_nf / 2.0) * $pair_pitch}]
-    }
-}
-horizontal metal3 $di_p_t -$di_x [tcl::mathfunc::max {*}$di_p_drains]
-horizontal metal3 $di_n_t [expr {-[tcl::mathfunc::max {*}$di_p_drains]}] $di_x
-via via3 -$di_x $di_p_t
-via via3 $di_x $di_n_t
-
 # ------------------------------------------------------------------------
 # Latch tail and the NOR pull-ups of eval_fast
 # ------------------------------------------------------------------------
@@ -540,6 +589,81 @@ horizontal metal3 $evalb_top_t 0 $evalb_x
 
 horizontal metal3 $lownoise_mid_t $balance_x $lownoise_x
 horizontal metal3 $eval_mid_t $balance_x $eval_x
+
+# ------------------------------------------------------------------------
+# Release delay beside the control trunks
+# ------------------------------------------------------------------------
+# Three inverters climb from evalb to release: NMOS on the left over a vss
+# column, PMOS in their own well on the right over a vdd column. Each
+# pair's gates are joined on Metal1 under it and its drains just above.
+set n_drain  [expr {$release_n_x + [sd_offset $release_inv_n_l]}]
+set n_source [expr {$release_n_x - [sd_offset $release_inv_n_l]}]
+set p_drain  [expr {$release_p_x - [sd_offset $release_inv_p_l]}]
+set p_source [expr {$release_p_x + [sd_offset $release_inv_p_l]}]
+set vss_x    [expr {$release_n_x - 0.5}]
+set vdd_x    [expr {$release_p_x + 0.6}]
+set link_x   [expr {($n_drain + $p_drain) / 2.0}]
+
+# Slow stage, its PMOS upright to fit the well. The upright device's
+# contacts sit 0.03 um further out than sd_offset gives, on the widened ends.
+set n_y [expr {$release_y + [gate_offset $release_slow_n_w]}]
+device Mrelease_slow_n sg13_lv_nmos $release_slow_n_w $release_slow_n_l 1 $release_n_x $n_y 1 {topc 0 botc 1}
+set reach [expr {$release_slow_p_l / 2.0 + 0.22}]
+set y [expr {$release_y + 0.5}]
+device Mrelease_slow_p sg13_lv_pmos $release_slow_p_w $release_slow_p_l 1 $slow_x $y 90
+horizontal metal1 $release_y $release_n_x $evalb_x 0.16
+stack $evalb_x $release_y
+set well_bottom [expr {$y - $reach - 0.46}]
+set vdd_bottom [expr {$y - $reach - 0.06}]
+rect metal1 [expr {$slow_x - 0.08}] [expr {$vdd_bottom - 0.08}] [expr {$vdd_x + 0.08}] [expr {$vdd_bottom + 0.08}]
+set gate_y [expr {$y + $reach + 0.5}]
+rect metal1 [expr {$slow_x - 0.08}] [expr {$y + $reach}] [expr {$slow_x + 0.08}] $gate_y
+rect metal1 [expr {$n_drain - 0.08}] $n_y [expr {$n_drain + 0.08}] $gate_y
+set n_sources [list $n_y]
+
+# Inverter and driver
+set drain_y {}
+foreach stage {inv drv} {
+    set n_w [set release_${stage}_n_w]
+    set p_w [set release_${stage}_p_w]
+    set n_y [expr {$gate_y + [gate_offset $n_w]}]
+    set p_y [expr {$gate_y + [gate_offset $p_w]}]
+    device Mrelease_${stage}_n sg13_lv_nmos $n_w [set release_${stage}_n_l] 1 $release_n_x $n_y 1 {topc 0 botc 1}
+    device Mrelease_${stage}_p sg13_lv_pmos $p_w [set release_${stage}_p_l] 1 $release_p_x $p_y 0 {topc 0 botc 1}
+    horizontal metal1 $gate_y $release_n_x $release_p_x 0.16
+    if {$drain_y ne ""} {
+        rect metal1 [expr {$link_x - 0.08}] $drain_y [expr {$link_x + 0.08}] $gate_y
+    }
+    set drain_y [expr {$gate_y + 0.37}]
+    horizontal metal1 $drain_y $n_drain $p_drain 0.16
+    lappend n_sources $n_y
+    set gate_y [expr {$gate_y + max($n_w, $p_w) + 0.8}]
+}
+
+# release: up from the driver drain to its own track, which reaches both
+# Mpre gates and runs on past the p-side trunks as the control tracks do
+stub $p_drain [sd_via $p_drain $p_y $release_drv_p_w 1] $release_t
+horizontal metal3 $release_t $balance_x $p_drain
+
+# Supplies: vss from the upper substrate rail, vdd from the cascode gate
+# trunk, the well tap above the driver. The supply columns abut the source
+# strips.
+rect metal1 [expr {$vss_x - 0.08}] [expr {[lindex $n_sources 0] - 0.08}] [expr {$n_source - 0.13}] \
+    [lindex $n_sources end]
+horizontal metal1 $vss_high_y $shield_x $vss_x 0.3
+
+set tap_y [expr {$p_y + $release_drv_p_w / 2.0 + 0.65}]
+rect metal1 [expr {$p_source + 0.13}] [expr {$vdd_bottom - 0.08}] [expr {$vdd_x + 0.08}] $tap_y
+rect nsd [expr {$release_p_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$vdd_x - 0.15}] [expr {$tap_y + 0.3}]
+rect nsc [expr {$release_p_x - 0.1}] [expr {$tap_y - 0.08}] [expr {$vdd_x - 0.35}] [expr {$tap_y + 0.08}]
+horizontal metal1 $tap_y [expr {$release_p_x - 0.1}] $vdd_x 0.26
+rect nwell [expr {$release_p_x - 0.715}] $well_bottom [expr {$vdd_x + 0.12}] [expr {$tap_y + 0.55}]
+set y [expr {$vss_high_y + 0.55}]
+via via1 $vdd_x $y
+rect metal2 [expr {$vdd_x - 0.2}] [expr {$y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$y + 0.2}]
+via via2 $vdd_x $y
+horizontal metal3 $y $cascode_x $vdd_x
+via via3 $cascode_x $y
 
 # ------------------------------------------------------------------------
 # Control trunks
@@ -582,7 +706,7 @@ rect nwell -$well_x [expr {$pmos_row_y - $latch_p_w / 2.0 - 0.4}] \
     $well_x [expr {$top_row_y + $tail_latch_w / 2.0 + 0.4}]
 rect nsd [expr {-$well_x + 0.5}] [expr {$vdd_y - 0.5}] [expr {$well_x - 0.5}] [expr {$vdd_y + 0.5}]
 rect nsc [expr {-$well_x + 0.7}] [expr {$vdd_y - 0.08}] [expr {$well_x - 0.7}] [expr {$vdd_y + 0.08}]
-horizontal metal1 $vdd_y [expr {-$well_x + 0.6}] [expr {$well_x - 0.6}] 0.3
+horizontal metal1 $vdd_y -$cascode_x $cascode_x 0.3
 
 # ------------------------------------------------------------------------
 # Labels on metal in the top cell
@@ -596,8 +720,12 @@ label_on outp     metal2 [expr {-($latch_x + $latch_n_dx)}] [expr {$pmos_row_y -
 label_on outn     metal2 [expr {$latch_x + $latch_n_dx}] [expr {$pmos_row_y - 1.5}]
 label_on vdd      metal1 [expr {$well_x - 0.6}] $vdd_y
 label_on vss      metal1 $rail_x $vss_low_y
-label_on di_p     metal3 0 $di_p_t
-label_on di_n     metal3 0 $di_n_t
+label_on di_p     metal4 -$di_x $pair_y
+label_on di_n     metal4 $di_x $pair_y
+label_on cas_p    metal3 0 $cas_p_t
+label_on cas_n    metal3 0 $cas_n_t
+label_on release  metal3 0 $release_t
+label_on release_b metal1 $link_x [expr {$drain_y - 0.5}]
 label_on low_p    metal4 -$low_trunk_x $pair_y
 label_on low_n    metal4 $low_trunk_x $pair_y
 

@@ -8,9 +8,20 @@ T {sar_comparator.sch ----------------------------------------------
 Double-tail comparator with switched integration
 ----------------------------------------------------------------} -1220 -900 0 0 0.3 0.3 {}
 
+T {Cascodes and precharge release} -420 -1180 0 0 0.25 0.25 {}
+T {Integration starts when release rises, about 1.2 ns after evalb falls at ss, 1.08 V, -20 C. By then the
+top plates have settled from the tail's turn-on, and the cascodes keep the falling di nodes off them.} -420 -1150 0 0 0.2 0.2 {}
+T {W as the pair's fingers
+at 0.13 um: little C on di} -340 -1000 0 1 0.2 0.2 {}
+T {as Mcas_p} 340 -1000 0 0 0.2 0.2 {}
+T {L 2 um: slow rise of release_slow
+sets the delay, fast fall resets} 460 -950 0 1 0.2 0.2 {}
+T {two fast stages give release
+a sharp edge (0.1 ns)} 940 -950 0 0 0.2 0.2 {}
+
 T {First stage} -240 -720 0 0 0.25 0.25 {}
-T {small: restores di_p in the
-reset half-cycle, adds little C} -180 -555 0 1 0.2 0.2 {}
+T {holds di_p within 40 mV of vdd
+against the pair's current until release} -180 -555 0 1 0.2 0.2 {}
 T {as Mpre_p} 180 -555 0 0 0.2 0.2 {}
 T {W L = 8 um2: offset sigma
 near 2.6 mV; wide for gm/Id} -170 -370 0 1 0.2 0.2 {}
@@ -71,14 +82,14 @@ N -160 -620 -160 -540 {lab=vdd}
 N 120 -620 120 -570 {lab=vdd}
 N 120 -540 160 -540 {lab=vdd}
 N 160 -620 160 -540 {lab=vdd}
-N -80 -540 80 -540 {lab=eval}
+N -80 -540 80 -540 {lab=release}
 N -120 -510 -120 -460 {lab=di_p}
-N -120 -460 -120 -410 {lab=di_p}
+N -120 -430 -120 -410 {lab=cas_p}
 N -460 -460 -120 -460 {lab=di_p}
 N -680 -460 -460 -460 {lab=di_p}
 N -900 -460 -680 -460 {lab=di_p}
 N 120 -510 120 -460 {lab=di_n}
-N 120 -460 120 -410 {lab=di_n}
+N 120 -430 120 -410 {lab=cas_n}
 N 120 -460 460 -460 {lab=di_n}
 N 460 -460 680 -460 {lab=di_n}
 N 680 -460 900 -460 {lab=di_n}
@@ -227,8 +238,8 @@ C {devices/opin.sym} 560 390 0 0 {name=p7 lab=outn}
 C {devices/iopin.sym} -240 -620 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} -780 -80 0 1 {name=p9 lab=vss}
 
-C {pfet.sym} -100 -540 0 1 {name=Mpre_p w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {pfet.sym} 100 -540 0 0 {name=Mpre_n w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {pfet.sym} -100 -540 0 1 {name=Mpre_p w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {pfet.sym} 100 -540 0 0 {name=Mpre_n w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {nfet.sym} -140 -380 0 0 {name=Min_p w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {nfet.sym} 140 -380 0 1 {name=Min_n w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {nfet.sym} -60 -200 0 0 {name=Mtail_low w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -255,7 +266,7 @@ C {pfet.sym} -920 -260 0 0 {name=Mequal_pb w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 C {pfet.sym} 920 -380 0 1 {name=Mequal_na w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {pfet.sym} 920 -260 0 1 {name=Mequal_nb w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 
-C {devices/lab_wire.sym} 0 -540 0 0 {name=l1 lab=eval}
+C {devices/lab_wire.sym} 0 -540 0 0 {name=l1 lab=release}
 C {devices/lab_wire.sym} -300 -460 0 0 {name=l33 lab=di_p}
 C {devices/lab_wire.sym} 300 -460 0 0 {name=l34 lab=di_n}
 C {devices/lab_pin.sym} -80 -380 2 0 {name=l2 lab=vss}
@@ -289,3 +300,73 @@ C {devices/lab_pin.sym} 160 320 2 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} -500 460 0 0 {name=l30 lab=di_p}
 C {devices/lab_pin.sym} 500 460 2 0 {name=l31 lab=di_n}
 C {devices/lab_pin.sym} -540 560 0 0 {name=l32 lab=vss}
+N -280 -1030 -280 -1060 {lab=di_p}
+N -320 -1000 -360 -1000 {lab=vdd}
+N -280 -970 -280 -940 {lab=cas_p}
+N -280 -1000 -240 -1000 {lab=vss}
+N 280 -1030 280 -1060 {lab=di_n}
+N 320 -1000 360 -1000 {lab=vdd}
+N 280 -970 280 -940 {lab=cas_n}
+N 280 -1000 240 -1000 {lab=vss}
+N 720 -1090 720 -1120 {lab=vdd}
+N 720 -1060 760 -1060 {lab=vdd}
+N 720 -1030 720 -1010 {lab=release_b}
+N 720 -1010 720 -990 {lab=release_b}
+N 720 -930 720 -900 {lab=vss}
+N 720 -960 760 -960 {lab=vss}
+N 680 -1060 680 -1010 {lab=release_slow}
+N 680 -1010 680 -960 {lab=release_slow}
+N 520 -1010 680 -1010 {lab=release_slow}
+N 920 -1090 920 -1120 {lab=vdd}
+N 920 -1060 960 -1060 {lab=vdd}
+N 920 -1030 920 -1010 {lab=release}
+N 920 -1010 920 -990 {lab=release}
+N 920 -930 920 -900 {lab=vss}
+N 920 -960 960 -960 {lab=vss}
+N 880 -1060 880 -1010 {lab=release_b}
+N 880 -1010 880 -960 {lab=release_b}
+N 720 -1010 880 -1010 {lab=release_b}
+N 920 -1010 1000 -1010 {lab=release}
+C {nfet.sym} -300 -1000 0 0 {name=Mcas_p w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {nfet.sym} 300 -1000 0 1 {name=Mcas_n w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {pfet.sym} 700 -1060 0 0 {name=Mrelease_inv_p w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {nfet.sym} 700 -960 0 0 {name=Mrelease_inv_n w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 900 -1060 0 0 {name=Mrelease_drv_p w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {nfet.sym} 900 -960 0 0 {name=Mrelease_drv_n w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} -120 -430 0 0 {name=l100 lab=cas_p}
+C {devices/lab_pin.sym} 120 -430 2 0 {name=l101 lab=cas_n}
+C {devices/lab_pin.sym} -280 -1060 0 0 {name=l102 lab=di_p}
+C {devices/lab_pin.sym} -360 -1000 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} -280 -940 0 0 {name=l104 lab=cas_p}
+C {devices/lab_pin.sym} -240 -1000 2 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 280 -1060 2 0 {name=l106 lab=di_n}
+C {devices/lab_pin.sym} 360 -1000 2 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 280 -940 2 0 {name=l108 lab=cas_n}
+C {devices/lab_pin.sym} 240 -1000 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 720 -1120 2 0 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 760 -1060 2 0 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 720 -900 2 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 760 -960 2 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 920 -1120 2 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 960 -1060 2 0 {name=l116 lab=vdd}
+C {devices/lab_pin.sym} 920 -900 2 0 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 960 -960 2 0 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1000 -1010 2 0 {name=l119 lab=release}
+C {devices/lab_wire.sym} 800 -1010 0 0 {name=l140 lab=release_b}
+N 520 -1090 520 -1120 {lab=vdd}
+N 520 -1060 560 -1060 {lab=vdd}
+N 520 -1030 520 -1010 {lab=release_slow}
+N 520 -1010 520 -990 {lab=release_slow}
+N 520 -930 520 -900 {lab=vss}
+N 520 -960 560 -960 {lab=vss}
+N 480 -1060 480 -1010 {lab=evalb}
+N 480 -1010 480 -960 {lab=evalb}
+N 440 -1010 480 -1010 {lab=evalb}
+C {pfet.sym} 500 -1060 0 0 {name=Mrelease_slow_p w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {nfet.sym} 500 -960 0 0 {name=Mrelease_slow_n w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {devices/lab_pin.sym} 520 -1120 2 0 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} 560 -1060 2 0 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 520 -900 2 0 {name=l152 lab=vss}
+C {devices/lab_pin.sym} 560 -960 2 0 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 440 -1010 0 0 {name=l154 lab=evalb}
+C {devices/lab_wire.sym} 600 -1010 0 0 {name=l155 lab=release_slow}
