@@ -41,9 +41,9 @@ cdac: $(BUILD)/spice/sar_cdac.spice
 spice/sar_cdac.spice: spice/make_cdac.py
 	$(PYTHON) spice/make_cdac.py > $@
 
-# The array's schematic netlist with its bottom-plate driver, whole, so
+# The array's schematic netlist with its bottom-plate drivers, whole, so
 # that a deck or an LVS run needs no other file.
-$(BUILD)/spice/sar_cdac.spice: spice/sar_cdac.spice $(BUILD)/xschem/sar_bp_driver.spice
+$(BUILD)/spice/sar_cdac.spice: spice/sar_cdac.spice $(BUILD)/xschem/sar_bp_logic.spice $(BUILD)/xschem/sar_bp_switch.spice
 	mkdir -p $(dir $@)
 	cat $^ > $@
 

@@ -23,9 +23,12 @@ set plate_half      1.6
 set tab_bottom      -2.1
 set via4_y          -1.93
 
-# Unit driver: every scale of the schematic is that many of these
-set driver_pitch    11.2
+# Driver rows: the finger pitch is the kit generator's at L 0.13 um
 set driver_row_step 13.5
+set finger          0.51
+set slice_pitch     2.4
+set switch_pitch    4.6
+set group_gap       0.6
 
 # ------------------------------------------------------------------------
 # Drawing helpers
@@ -250,7 +253,7 @@ foreach x [list $ring_left $ring_right] {
 }
 
 # ------------------------------------------------------------------------
-# Unit driver
+# Pre-driver and unit switch
 # ------------------------------------------------------------------------
 # Rows from the vss rail up: vrefn and low vcm tracks, NMOS, eight gate
 # and output tracks, PMOS, vrefp and high vcm tracks, vdd rail. Gates
@@ -291,18 +294,65 @@ proc gate_tap {x y} {
     track_via $x $y
 }
 
-# NMOS under PMOS on one gate: sources to the rails, drains on one strap
-proc inverter {x in out} {
-    global row_y nmos_top pmos_bottom vdd_y
-    set yn [nmos_at 0.3 0.13 1 $x]
-    set yp [pmos_at 0.5 0.13 1 $x]
-    rect poly [expr {$x - 0.065}] [expr {$row_y + $nmos_top}] [expr {$x + 0.065}] [expr {$row_y + $pmos_bottom}]
-    rect poly [expr {$x - 0.5}] [expr {[t $in] - 0.15}] $x [expr {[t $in] + 0.15}]
+# Fewest fingers that keep a width within its limit, on the 5 nm grid
+proc fingers {width limit} {
+    set n [expr {int(ceil($width / $limit - 1e-9))}]
+    while {abs($width * 200.0 / $n - round($width * 200.0 / $n)) > 1e-6} {
+        incr n
+    }
+    return $n
+}
+
+# NMOS under PMOS on shared gates, first gate at x: sources to the rails,
+# drains joined on metal1 at the output track. Returns the first drain.
+proc inverter {x nf wn wp in out} {
+    global row_y nmos_top pmos_bottom vdd_y finger
+    set last [expr {$x + ($nf - 1) * $finger}]
+    set yn [nmos_at $wn 0.13 $nf [expr {($x + $last) / 2.0}]]
+    set yp [pmos_at $wp 0.13 $nf [expr {($x + $last) / 2.0}]]
+    for {set gate $x} {$gate <= $last + 0.01} {set gate [expr {$gate + $finger}]} {
+        rect poly [expr {$gate - 0.065}] [expr {$row_y + $nmos_top}] [expr {$gate + 0.065}] [expr {$row_y + $pmos_bottom}]
+    }
+    rect poly [expr {$x - 0.5}] [expr {[t $in] - 0.15}] $last [expr {[t $in] + 0.15}]
     gate_tap [expr {$x - 0.5}] [t $in]
-    strap [expr {$x - 0.255}] $row_y $yn
-    strap [expr {$x - 0.255}] $yp [expr {$row_y + $vdd_y}]
-    strap [expr {$x + 0.255}] $yn $yp
-    track_via [expr {$x + 0.255}] [t $out]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set stripe [expr {$x + ($j - 0.5) * $finger}]
+        if {$j % 2 == 0} {
+            strap $stripe $row_y $yn
+            strap $stripe $yp [expr {$row_y + $vdd_y}]
+        } else {
+            strap $stripe $yn $yp
+            set drain $stripe
+        }
+    }
+    set first [expr {$x + 0.5 * $finger}]
+    horizontal metal1 [t $out] $first $drain 0.26
+    track_via $first [t $out]
+    return $first
+}
+
+# NOR slice of up and dn at x: series PMOS, parallel NMOS, gates joined
+# in poly. Returns the PMOS centre, where the middle node leaves.
+proc nor_slice {x wn wp} {
+    global row_y nmos_top pmos_bottom vdd_y
+    set yn [nmos_at $wn 0.13 2 $x]
+    set yp [pmos_at $wp 0.13 2 $x]
+    foreach side {-1 1} {
+        set gate [expr {$x + $side * 0.255}]
+        rect poly [expr {$gate - 0.065}] [expr {$row_y + $nmos_top}] [expr {$gate + 0.065}] [expr {$row_y + $pmos_bottom}]
+    }
+    rect poly [expr {$x - 0.905}] [expr {[t up] - 0.15}] [expr {$x - 0.255}] [expr {[t up] + 0.15}]
+    gate_tap [expr {$x - 0.755}] [t up]
+    rect poly [expr {$x + 0.255}] [expr {[t dn] - 0.15}] [expr {$x + 1.15}] [expr {[t dn] + 0.15}]
+    gate_tap [expr {$x + 1.0}] [t dn]
+    strap [expr {$x - 0.51}] $yp [expr {$row_y + $vdd_y}]
+    strap [expr {$x + 0.51}] [t en] $yp
+    track_via [expr {$x + 0.51}] [t en]
+    strap $x $yn [t en]
+    track_via $x [t en]
+    strap [expr {$x - 0.51}] $row_y $yn
+    strap [expr {$x + 0.51}] $row_y $yn
+    return $yp
 }
 
 # Two devices on one drain strap, each gate turned left to its track:
@@ -332,68 +382,84 @@ proc output_pair {x wp lp wn ln p_gate n_gate p_source n_source} {
     return $drain
 }
 
-# One unit driver; returns the span of its bp track
-proc driver {x0} {
-    global row_y nmos_top pmos_bottom vdd_y
+# One group's pre-driver at its scale from x0, then its unit switches on
+# one bp track; returns the right end
+proc group {x0 k scale} {
+    global finger switch_pitch slice_pitch bus_y
+    set nf     [fingers [expr {0.1 * $scale}] 0.4]
+    set slices [fingers [expr {0.1 * $scale}] 0.3]
+    set wn     [expr {0.3 * $scale / $nf}]
+    set wp     [expr {0.5 * $scale / $nf}]
+    set step   [expr {($nf - 1) * $finger + 1.3}]
     set xa [expr {$x0 + 0.75}]
-    set xb [expr {$xa + 1.8}]
-    set xc [expr {$xb + 1.3}]
-    set xd [expr {$xc + 1.3}]
-    set xe [expr {$xd + 1.5}]
-    set xf [expr {$xe + 2.0}]
-    set xg [expr {$xf + 1.8}]
+    set xc [expr {$xa + $step}]
+    set xd [expr {$xc + $step}]
+    set xe [expr {$xd + $step + 0.2}]
+    set xf [expr {$xe + ($slices - 1) * $slice_pitch + 2.0}]
+    set xb [expr {$xf + $step + 0.6}]
 
-    # Pre-drivers
-    inverter $xa up upb
-    inverter $xc dnb dnd
-    inverter $xd dn dnb
-    inverter $xf en enb
-
-    # vrefp and vrefn devices on bp
-    set bp_left [output_pair $xb 2.5 0.13 0.5 0.13 upb dnd vrefp vrefn]
-
-    # NOR of up and dn: series PMOS, parallel NMOS, gates joined in poly
-    set yn [nmos_at 0.3 0.13 2 $xe]
-    set yp [pmos_at 1.0 0.13 2 $xe]
-    foreach side {-1 1} in {up dn} {
-        set gate [expr {$xe + $side * 0.255}]
-        rect poly [expr {$gate - 0.065}] [expr {$row_y + $nmos_top}] [expr {$gate + 0.065}] [expr {$row_y + $pmos_bottom}]
+    # Pre-driver
+    set points [dict create up [expr {$xa - 0.5}] dn [expr {$xd - 0.5}] dnb [expr {$xc - 0.5}] \
+        en [expr {$xf - 0.5}]]
+    dict lappend points upb [inverter $xa $nf $wn $wp up upb]
+    dict lappend points dnd [inverter $xc $nf $wn $wp dnb dnd]
+    dict lappend points dnb [inverter $xd $nf $wn $wp dn dnb]
+    dict lappend points enb [inverter $xf $nf $wn $wp en enb]
+    for {set i 0} {$i < $slices} {incr i} {
+        set x [expr {$xe + $i * $slice_pitch}]
+        set mid_y [nor_slice $x [expr {0.3 * $scale / $slices}] [expr {1.0 * $scale / $slices}]]
+        if {$slices > 1} {
+            via via1 $x $mid_y
+        }
+        dict lappend points up [expr {$x - 0.755}]
+        dict lappend points dn [expr {$x + 1.0}]
+        dict lappend points en $x
     }
-    rect poly [expr {$xe - 0.905}] [expr {[t up] - 0.15}] [expr {$xe - 0.255}] [expr {[t up] + 0.15}]
-    gate_tap [expr {$xe - 0.755}] [t up]
-    rect poly [expr {$xe + 0.255}] [expr {[t dn] - 0.15}] [expr {$xe + 1.15}] [expr {[t dn] + 0.15}]
-    gate_tap [expr {$xe + 1.0}] [t dn]
-    strap [expr {$xe - 0.51}] $yp [expr {$row_y + $vdd_y}]
-    strap [expr {$xe + 0.51}] [t en] $yp
-    track_via [expr {$xe + 0.51}] [t en]
-    strap $xe $yn [t en]
-    track_via $xe [t en]
-    strap [expr {$xe - 0.51}] $row_y $yn
-    strap [expr {$xe + 0.51}] $row_y $yn
+    if {$slices > 1} {
+        horizontal metal2 $mid_y $xe [expr {$xe + ($slices - 1) * $slice_pitch}]
+    }
 
-    # vcm gate
-    set bp_right [output_pair $xg 1.0 0.3 1.0 0.5 enb en vcm_high vcm_low]
+    # Unit switches: vrefp and vrefn devices, then the vcm gate
+    for {set j 0} {$j < $scale} {incr j} {
+        set xg [expr {$xb + 2.2}]
+        dict lappend points bp [output_pair $xb 2.5 0.13 0.5 0.13 upb dnd vrefp vrefn]
+        dict lappend points bp [output_pair $xg 1.0 0.3 1.0 0.5 enb en vcm_high vcm_low]
+        dict lappend points upb [expr {$xb - 0.6}]
+        dict lappend points dnd [expr {$xb - 1.05}]
+        dict lappend points enb [expr {$xg - 0.6}]
+        dict lappend points en  [expr {$xg - 1.05}]
+        set xb [expr {$xb + $switch_pitch}]
+    }
 
-    # Local tracks
-    horizontal metal3 [t upb] [expr {$xa + 0.255}] [expr {$xb - 0.6}]
-    horizontal metal3 [t dnd] [expr {$xb - 1.05}] [expr {$xc + 0.255}]
-    horizontal metal3 [t dnb] [expr {$xc - 0.5}] [expr {$xd + 0.255}]
-    horizontal metal3 [t en]  $xe [expr {$xg - 1.05}]
-    horizontal metal3 [t enb] [expr {$xf + 0.255}] [expr {$xg - 0.6}]
-    horizontal metal3 [t bp]  $bp_left $bp_right
-    return [list $bp_left $bp_right]
+    # One riser to the bus for every two switches, anywhere along the
+    # group: the bp track runs on to it over the pre-driver if need be.
+    set right [expr {$xb - $switch_pitch + 3.0}]
+    for {set j 0} {$j < $scale} {incr j 2} {
+        set x [riser_place [expr {$x0 + 0.3}] [expr {$right - 0.3}]]
+        via via3 $x [t bp]
+        vertical metal4 $x [t bp] [dict get $bus_y b$k]
+        via via3 $x [dict get $bus_y b$k]
+        bus_reach b$k $x
+        dict lappend points bp $x
+    }
+
+    dict for {net xs} $points {
+        horizontal metal3 [t $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    label_on up$k metal3 [expr {$xa - 0.5}] [t up]
+    label_on dn$k metal3 [expr {$xd - 0.5}] [t dn]
+
+    return $right
 }
 
 # ------------------------------------------------------------------------
 # Driver rows under the array
 # ------------------------------------------------------------------------
-set driver_left  -13.0
-set driver_rows {
-    {8 8 8 8 8 8 8 8 8 8 8 8}
-    {7 7 7 7 7 7 7 7 4 3 2}
-    {6 6 6 6 5 5 1 0}
-}
-set row_top -26.0
+# Unit switches per group, as SCALE in spice/make_cdac.py
+set scale       [dict create 8 12 7 12 6 6 5 2 4 1 3 1 2 1 1 1 0 1]
+set driver_rows {{8 7} {6 5 4 3 2 1 0}}
+set driver_left -13.0
+set row_top     -26.0
 set join_vss   [expr {$driver_left - 1.0}]
 set join_vdd   [expr {$driver_left - 2.0}]
 set join_vrefp [expr {$driver_left - 3.0}]
@@ -422,29 +488,12 @@ proc riser_place {low high} {
 }
 
 set row_ys {}
-set group_spans [dict create]
 for {set row 0} {$row < [llength $driver_rows]} {incr row} {
     set row_y [expr {$row_top - $row * $driver_row_step}]
     lappend row_ys $row_y
-    set groups [lindex $driver_rows $row]
-    set row_right [expr {$driver_left + [llength $groups] * $driver_pitch}]
-
-    for {set i 0} {$i < [llength $groups]} {incr i} {
-        set group [lindex $groups $i]
-        set x0 [expr {$driver_left + $i * $driver_pitch}]
-        lassign [driver $x0] bp_left bp_right
-        set x [riser_place [expr {$bp_left + 0.3}] [expr {$bp_right - 0.3}]]
-        set net b$group
-        via via3 $x [t bp]
-        vertical metal4 $x [t bp] [dict get $bus_y $net]
-        via via3 $x [dict get $bus_y $net]
-        bus_reach $net $x
-
-        if {[dict exists $group_spans $group]} {
-            dict set group_spans $group [list [lindex [dict get $group_spans $group] 0] $x0 $row_y]
-        } else {
-            dict set group_spans $group [list $x0 $x0 $row_y]
-        }
+    set row_right [expr {$driver_left - $group_gap}]
+    foreach k [lindex $driver_rows $row] {
+        set row_right [group [expr {$row_right + $group_gap}] $k [dict get $scale $k]]
     }
 
     # Row tracks to their joins at the left
@@ -470,16 +519,6 @@ for {set row 0} {$row < [llength $driver_rows]} {incr row} {
     rect nsc [expr {$driver_left + 0.1}] [expr {$top_y - 0.08}] [expr {$row_right - 0.1}] [expr {$top_y + 0.08}]
     horizontal metal1 $top_y $join_vdd $row_right 0.3
     via via1 $join_vdd $top_y
-}
-
-# Input tracks, one pair for each group: up from the first inverter's
-# gate to the last NOR gate, dn from the first dn inverter to the last
-dict for {group span} $group_spans {
-    lassign $span first last row_y
-    horizontal metal3 [t up] [expr {$first + 0.25}] [expr {$last + 5.895}]
-    horizontal metal3 [t dn] [expr {$first + 4.65}] [expr {$last + 7.65}]
-    label_on up$group metal3 [expr {$first + 0.25}] [t up]
-    label_on dn$group metal3 [expr {$first + 4.65}] [t dn]
 }
 
 # ------------------------------------------------------------------------

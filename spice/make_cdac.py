@@ -8,11 +8,14 @@ import sys
 BITS = 9
 UNIT = "cap_cmim w=2.0u l=2.0u"
 
-# Unit drivers per group. The 256-unit step settles through the group 8
-# drivers and the vcm gates of groups 0 to 7 in series, so groups 6 and 7
-# carry more vcm gate than their own step would need. Each unit driver is
-# its own instance, as drawn.
-SCALE = {8: 12, 7: 8, 6: 4, 5: 2, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
+# Unit switches per group, driven by one pre-driver of that scale. The
+# 256-unit step settles through the group 8 switches and the vcm gates of
+# groups 0 to 7 in series, and each resting plate, kicked with the top
+# plate, recovers through its own vcm gates. Groups 7 and 6 therefore take
+# a switch for every 10.7 units: at one for every 16, as groups 5 and 4
+# have, the step settled to only 0.075 LSB at the slow corner. Each unit
+# switch is its own instance, as drawn.
+SCALE = {8: 12, 7: 12, 6: 6, 5: 2, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
 
 # Ring of dummy units round the drawn array, both plates on vss: a row of
 # 32 above and below, a column of 18 at each side.
@@ -31,8 +34,9 @@ def main():
 
     for k in reversed(range(BITS)):
         out.write(f"\n* group {k}, {2**k} units\n")
+        out.write(f"xlogic{k} up{k} dn{k} upb{k} dnd{k} en{k} enb{k} vdd vss sar_bp_logic scale={SCALE[k]}\n")
         for j in range(SCALE[k]):
-            out.write(f"xdrv{k}_{j} up{k} dn{k} b{k} vrefp vrefn vcm vdd vss sar_bp_driver\n")
+            out.write(f"xswitch{k}_{j} b{k} upb{k} dnd{k} en{k} enb{k} vrefp vrefn vcm vdd vss sar_bp_switch\n")
         for i in range(2**k):
             out.write(f"xc{k}_{i} top b{k} {UNIT}\n")
 
