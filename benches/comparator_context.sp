@@ -39,10 +39,12 @@ rmode    mode_drive lownoise 200
 * p side, which sizes the MSB step. The second samples residue - step and
 * steps group 8 up on the p side and down on the n side, as after a low
 * MSB decision; the third samples residue + step and steps the other way.
-* The fourth and fifth sample residue -+ full and switch every group at
-* once after sampling, the state that the end codes of a conversion pass
-* through; their second evaluation is measured, 46 ns after the step.
-* Controls change 0.3 ns after a rising clock edge, as from the logic.
+* The fourth and fifth sample residue -+ full and switch every group, the
+* state that the end codes of a conversion pass through. Each state is set
+* right after sampling and its second evaluation is measured, 46 ns later,
+* so the DAC has settled and the shift is the kickback's alone; settling
+* is held by dac_step_settling. Controls change 0.3 ns after a rising
+* clock edge, as from the logic.
 vsample  sample_drive 0 pwl(0 0 15.925n 0 16.075n {vdd}
 + 140.925n {vdd} 141.075n 0 203.425n 0 203.575n {vdd}
 + 328.425n {vdd} 328.575n 0 390.925n 0 391.075n {vdd}
@@ -61,12 +63,12 @@ ren      en_drive comp_en 200
 
 * Group 8
 vup      up_drive 0 pwl(0 0 172.175n 0 172.325n {vdd}
-+ 203.425n {vdd} 203.575n 0 359.675n 0 359.825n {vdd}
++ 203.425n {vdd} 203.575n 0 328.675n 0 328.825n {vdd}
 + 390.925n {vdd} 391.075n 0 703.675n 0 703.825n {vdd}
 + 765.925n {vdd} 766.075n 0)
 rup_p    up_drive up_p8 200
 rdn_n    up_drive dn_n8 200
-vdown    down_drive 0 pwl(0 0 547.175n 0 547.325n {vdd}
+vdown    down_drive 0 pwl(0 0 516.175n 0 516.325n {vdd}
 + 578.425n {vdd} 578.575n 0 891.175n 0 891.325n {vdd})
 rdn_p    down_drive dn_p8 200
 rup_n    down_drive up_n8 200

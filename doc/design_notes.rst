@@ -186,6 +186,102 @@ expressions, so "a -b" becomes one entry a - b. The context deck first lost
 half its measurements that way. It now reads its shell list element by
 element ($results[n]).
 
+3.5 Trip follows the DAC state with every group switched
+--------------------------------------------------------
+
+With the driver balance of section 3.2, the after-MSB state held, but with
+every group switched (the state that the end codes of each conversion pass
+through) the trip moved by 0.137 LSB at the slow corner (schematic,
+-0.21 mV with the p side up and +0.21 mV with it down). The top-plate
+waveforms showed two parts. The tail's turn-on drew about 2 mV of common
+mode from each top plate within 0.3 ns, and the falling integration nodes
+then drew about 1 mV more through the input pair's gate-drain capacitance
+during the window. The bottom plates lag the top plates through their
+drivers, which differ between a plate held at vrefp and one held at vrefn,
+so a top-plate differential of 100 to 200 uV was present all through the
+integration. The shift follows the common-mode charge that reaches the top
+plates inside the window, so the fix acts on that charge, not on the
+drivers.
+
+The attempts below were run with comparator_context (both states) on the
+schematic at the slow corner, reltol 1e-5, with the array's estimated wire
+loads of that time. Figures are the worst of the two directions in LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Attempt
+     - after MSB
+     - every group
+   * - As signed off
+     - 0.032
+     - 0.137
+   * - Precharge released 0.6 ns after eval (long-channel inverter)
+     - 0.026
+     - 0.107
+   * - Precharge released 1.5 ns after eval
+     - 0.009
+     - 0.050
+   * - Input pair cascoded (4 um), no delay
+     - 0.058
+     - 0.091
+   * - Cascode and release 1.5 ns after eval
+     - 0.021
+     - 0.003
+
+The delay moves the tail's kick out of the window, and the cascode keeps
+the falling integration nodes off the input pair's drains, so neither
+part reaches the top plates while the first stage integrates. Either
+alone leaves one part. The release made from eval rose over 1 ns, so the
+precharge devices let go gradually and the window had no clear start. The
+release is now made from evalb by a slow stage (PMOS 0.15/2 um, 1.2 ns at
+ss, 1.08 V, -20 C and 0.7 ns at ff, 1.32 V, 85 C) followed by two fast
+inverters, which give a 0.1 ns edge. The precharge devices are 2 um wide,
+so they hold di_p and di_n within 40 mV of vdd against the pair's current
+until the release.
+
+A schematic run of this form showed 0.11 LSB after the MSB step. That run
+used the array schematic without its estimated wire loads, which had just
+been removed for the drawn array. With no capacitance on the bottom-plate
+lines, the plate held by the vrefn NMOS bounced 5.5 mV at the tail's edge
+against 2.3 mV on the other side, and the difference had not died out by
+the release. The extracted array has the real capacitance of those lines,
+and every figure since is taken on the extracted cells.
+
+3.6 Noise estimate with a full-current start
+--------------------------------------------
+
+With the delayed release, integration starts with the tail current already
+flowing, and the fast-mode window at the fast corner fell from about
+1.15 ns to 0.68 ns, so the fast-mode estimate rose from 207 uV to 309 uV
+there and from 158 uV to 272 uV at the slow corner (extracted, single
+runs with `signoff sim`). The window
+before included the tail's turn-on, during which gm is lower than at
+mid-window, where the spectrum is taken, so the earlier estimate was low.
+The first-order figure 4kT gamma / ((gm/Id) C_int dV) gives about 340 uV
+for 35 fF, gm/Id of 10 and 0.35 V, in line with the new estimate. The
+window now starts at the release, because the precharge devices hold the
+integration nodes until then.
+
+3.7 Settling read as a trip shift
+---------------------------------
+
+With every leaf extracted, comparator_context gave 0.136 LSB after the MSB
+step at the slow corner (+0.20 mV with the p side up, -0.19 mV down) while
+the extreme state gave 0.030 LSB. The bench stepped group 8 at the rising
+edge before the measured evaluation and read the residue 1.6 ns before
+that evaluation, as the converter's timing has it. On the drawn array the
+top-plate difference was still moving by about 50 uV/ns at that instant
+(dac_step_settling was then 0.091 LSB), and with the delayed release the
+first stage integrates some 3 ns after the reading, so the settling that
+happened in between was counted as a shift of the trip. The extreme state,
+which switches every group right after sampling, had 46 ns to settle and
+showed no such error. The bench now sets both states right after sampling
+and measures the second evaluation, so each figure is the kickback's
+alone. Settling is held apart by dac_step_settling, and the conversion
+rows hold the two together.
+
 4 Model and logic
 =================
 
@@ -290,3 +386,62 @@ Three changes, none to a tolerance:
 The clean-clone CI run of revision 3135716, which holds these changes,
 took 1450 s: 1298 s for the rows and 109 s for the planted faults, with
 every printed figure equal to that of the 1843-s run.
+
+6 Drawn leaves
+==============
+
+6.1 Array top-plate joins beside the outer columns
+--------------------------------------------------
+
+The first drawing of sar_cdac joined the row straps of the top plate
+0.8 um from the outer unit columns. Magic's fringe reach is 8 um, so each
+outer unit took 0.06 fF more coupling to the top plate, and the
+mismatch-free DNL of group 8 was 0.28 LSB. The straps now run 8.5 um past
+the outer columns before they join, and the Metal5 under that run-out is
+cut to a 1 um strip, because a full band there raised the top plate's
+parasitic from 68 fF to 99 fF. The mismatch-free DNL is 0.021 LSB.
+
+6.2 Neighbouring bottom plates coupled
+--------------------------------------
+
+At a 0.3 um gap between columns of different groups, b7 coupled 202 fF to
+b8, and the 256-unit step settled only to 0.27 LSB at the slow corner,
+because every resting group was dragged along with the moving one. The
+columns are 1 um apart and interleaved two by two, which brought the
+coupling to 46 fF and the step to 0.091 LSB.
+
+6.3 Repeated drivers tripled the transient time
+-----------------------------------------------
+
+Drawing each driver scale as repeated whole drivers, pre-drivers included,
+gave 496 MOS per array side, and every converter transient ran about three
+times slower than with one driver per group. Only the output stage needs
+to repeat, so sar_bp_driver was split into sar_bp_logic (one per group,
+sized for its scale) and sar_bp_switch (the four output devices, one per
+scale unit). The array side has 324 MOS, and dac_step runs 1.65 times
+faster. The resting plates, dragged along through their vcm gates,
+set the settling, so groups 7 and 6 carry 12 and 6 unit stages (8 and 4
+before), which brought dac_step_settling from 0.075 to 0.049 LSB at the
+slow corner. Raising group 7 alone made b6 the slowest and gave 0.082 LSB.
+
+6.4 Layout rules met in drawing
+-------------------------------
+
+The kit's DRC and LVS found these in the first drawings, each fixed in
+the script: a Metal2 pad missing at a via1 (M2.c1) and an n-well edge too
+close to its tap (NW.e) in sar_bootstrap; bare vias (M2.c1, V2.c1), Metal1
+notches between strips and supply columns (M1.b) and a tap 0.30 um from a
+channel in sar_comparator; a lone via1 with no Metal2 line in a one-slice
+NOR of sar_cdac (M2.d). In sar_comparator a Metal3 vdd line of the release
+chain touched a vss via stack, which Magic's own DRC passes, and LVS
+found the short.
+
+6.5 Array reader refused the ring dummies
+-----------------------------------------
+
+The model's reader of the array took every cap_cmim as a unit on the top
+plate and stopped on the ring dummies (both plates on vss), so five model
+tests failed once the array schematic held the ring. It now skips a
+cap_cmim whose two plates are one net, reads each group's wiring to the
+top plate from the extracted netlist, and still fails on a unit on an
+unknown net or a garbled line.

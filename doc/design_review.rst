@@ -293,6 +293,69 @@ rows in signoff/nyala_sar.toml; their figures are in the datasheet.
      - serious
      - The vrefp PMOS of each driver is 2.5 times wider, which balances the
        kickback seen on a plate held at vrefp against one held at vrefn
-       (design notes, section 3.2).
+       (design notes, section 3.2). The balance moved with the supply, and
+       L13 replaced it as the fix.
      - comparator_context at every corner (own row residue_shift, at most
        0.05 LSB); the conversion rows
+
+4 Review of the signed-off converter
+====================================
+
+The converter signed off with the comparator drawn was run again on a
+clean clone and read as netlists, extracted netlist and bench records, and
+the plan for drawing the other leaves, the offset calibration and the
+logic's power was read by a reviewer who had no part in it. L13 and L14
+were run on the schematic with the comparator extracted. The cases below
+are those of the drawn macro; L15 and S1 to S5 belong to the calibration
+and the logic's power and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L13
+     - With every group switched, the state that the end codes of each
+       conversion pass through, the comparator's trip moved by 0.115 LSB
+       at the slow corner, and the after-MSB state missed at two
+       crossings. The tail's turn-on and the falling integration nodes
+       drew common-mode charge from the top plates inside the integration
+       window, and the unequal bottom-plate drivers turned it
+       differential.
+     - serious
+     - The input pair is cascoded, so the falling integration nodes no
+       longer reach its gates, and the precharge is released about 1.2 ns
+       after the tail turns on, when the tail's kick has died out
+       (design notes, section 3.5). The drivers are not rebalanced.
+     - comparator_context at every corner (own rows residue_shift and
+       extreme_shift, at most 0.05 LSB); the crossings; the conversion
+       rows
+   * - L14
+     - The input range is 1.5625 V, not 1.6 V, because the top-plate
+       parasitic shrinks the DAC's span against the sampled input, and
+       the datasheet placed the end codes inside their ideal values.
+     - serious
+     - The datasheet states the range and the gain error measured at
+       each corner. The drawn array keeps its top-plate wiring at 2.0% of
+       the array.
+     - input_range at every corner (own row input_range, at least 1.55 V)
+   * - L16
+     - The noise ratio of 0.73 to 0.76 followed the ratio of the
+       integration capacitances, with little margin on the 0.8 row.
+     - minor
+     - No change to the capacitors. With the delayed release the fast
+       mode integrates from full current, and the ratio is now 0.53 to
+       0.57 (design notes, section 3.6).
+     - comparator_noise at every corner (own row noise_ratio, at most 0.8)
+   * - S6
+     - A per-group rule of 0.1 unit of top-plate coupling per 128 units
+       allows 0.2 LSB of DNL at the MSB carry and rejects harmless
+       attofarads on group 0.
+     - minor
+     - The DNL computed from the extracted array (units, their wiring to
+       the top plate and the routing, no mismatch) governs.
+     - model_linearity (own row dnl_nominal, at most 0.1 LSB)

@@ -39,10 +39,10 @@ set latch_p_w       2.0
 set latch_p_l       0.26
 set tail_latch_w    2.0
 set tail_latch_l    0.13
-# Release delay: the long pull-up lets release_slow rise in about 1.2 ns at
+# Release delay: the long pull-up lets release_slow rise in about 2.2 ns at
 # ss and the short pull-down resets it at once; two fast stages sharpen it
 set release_slow_p_w 0.15
-set release_slow_p_l 2.0
+set release_slow_p_l 3.5
 set release_slow_n_w 0.3
 set release_slow_n_l 0.13
 set release_inv_p_w 0.5
@@ -609,7 +609,7 @@ set link_x   [expr {($n_drain + $p_drain) / 2.0}]
 set n_y [expr {$release_y + [gate_offset $release_slow_n_w]}]
 device Mrelease_slow_n sg13_lv_nmos $release_slow_n_w $release_slow_n_l 1 $release_n_x $n_y 1 {topc 0 botc 1}
 set reach [expr {$release_slow_p_l / 2.0 + 0.22}]
-set y [expr {$release_y + 0.5}]
+set y [expr {$release_y + $reach - 0.72}]
 device Mrelease_slow_p sg13_lv_pmos $release_slow_p_w $release_slow_p_l 1 $slow_x $y 90
 horizontal metal1 $release_y $release_n_x $evalb_x 0.16
 stack $evalb_x $release_y

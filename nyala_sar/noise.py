@@ -198,6 +198,7 @@ def main(argv):
         print(f"{mode}_uv = {total * 1e6:.2f}")
 
     print(f"noise_ratio = {figures['low_noise'][5] / figures['fast'][5]:.4f}")
+    print(f"window_ratio = {figures['low_noise'][0] / figures['fast'][0]:.4f}")
 
 
 if __name__ == "__main__":

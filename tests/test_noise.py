@@ -176,11 +176,13 @@ def test_main_prints_figures(tmp_path, capsys):
     assert float(figures["noise_ratio"]) == pytest.approx(low_noise_total / fast_total, rel=1e-3)
     assert float(figures["noise_ratio"]) == pytest.approx(0.5, rel=0.01)
     assert float(figures["fast_window_ns"]) == pytest.approx(1.0)
+    assert float(figures["window_ratio"]) == pytest.approx(4.0)
 
 
 def test_ratio_follows_the_modes(tmp_path, capsys):
     figures = run_main(tmp_path, capsys, 4e-9, 1e-9)
     assert float(figures["noise_ratio"]) == pytest.approx(2.0, rel=0.01)
+    assert float(figures["window_ratio"]) == pytest.approx(0.25)
 
 
 def test_main_without_spectrum_fails(tmp_path):
