@@ -84,9 +84,10 @@ $(BUILD)/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all python
-	signoff run signoff/nyala_sar.toml
-	signoff run signoff/sar_comparator.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Corner crossings, outside CI; the table in doc/crossings.rst is copied
 # from its output.

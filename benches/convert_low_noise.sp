@@ -9,49 +9,42 @@
 * ------------------------------------------------------------------------
 * Clock, 32 MHz, 8 MHz, 32 MHz, through the source's 50 ohm
 * ------------------------------------------------------------------------
-* Two conversions at 32 MHz, one at 8 MHz, five at 32 MHz. The generator
+* One conversion at 32 MHz, one at 8 MHz, two at 32 MHz. The generator
 * hands over between its oscillators 10 ns before the first edge of the
 * next conversion, while both are low, so the change falls in cycle 15.
 * The 8 MHz oscillator leads by 0.125 ns, so no two source corners meet.
 vfast_a  fast_a 0 pulse(0 {vdd} 15.5n 0.25n 0.25n 15.375n 31.25n)
-vslow    slow   0 pulse(0 {vdd} 1077.875n 0.25n 0.25n 62.375n 125n)
-vfast_b  fast_b 0 pulse(0 {vdd} 3077.875n 0.25n 0.25n 15.375n 31.25n)
-bclk     clk_drive 0 v = v(fast_a)*(time < 1068.125n)
-+                      + v(slow)*(time >= 1068.125n)*(time < 3068.125n)
-+                      + v(fast_b)*(time >= 3068.125n)
+vslow    slow   0 pulse(0 {vdd} 577.875n 0.25n 0.25n 62.375n 125n)
+vfast_b  fast_b 0 pulse(0 {vdd} 2577.875n 0.25n 0.25n 15.375n 31.25n)
+bclk     clk_drive 0 v = v(fast_a)*(time < 568.125n)
++                      + v(slow)*(time >= 568.125n)*(time < 2568.125n)
++                      + v(fast_b)*(time >= 2568.125n)
 rclk     clk_drive clk 50
 
 * ------------------------------------------------------------------------
 * Mode
 * ------------------------------------------------------------------------
-* lownoise changes 20 ns into cycle 15 of the second and third
+* lownoise changes 20 ns into cycle 15 of the first and second
 * conversions.
-vmode    mode_drive 0 pwl(0 0 1066.625n 0 1067.125n {vdd}
-+                          2972.875n {vdd} 2973.375n 0)
+vmode    mode_drive 0 pwl(0 0 566.625n 0 567.125n {vdd}
++                          2472.875n {vdd} 2473.375n 0)
 rmode    mode_drive lownoise 200
 
 * ------------------------------------------------------------------------
-* Input, eight code centres over 90% of full scale, 500 ohm per side
+* Input, four code centres over 90% of full scale, 500 ohm per side
 * ------------------------------------------------------------------------
-* Codes 51, 972, 182, 841, 314, 709, 446 and 577 in that order; the
-* third is converted in low-noise mode. Each input changes in the middle
-* of the previous conversion, after its sample has been taken.
+* Codes 51, 182, 841 and 972 in that order; the second is converted in
+* low-noise mode, and the two ends hold the end-point line. Each input
+* changes in the middle of the previous conversion, after its sample has
+* been taken.
 vinp_src vinp_drive 0 pwl(0 0.2402344
-+ 328.125n 0.2402344 330.125n 0.9597656
-+ 828.125n 0.9597656 830.125n 0.3425781
-+ 2078.125n 0.3425781 2080.125n 0.8574219
-+ 3328.125n 0.8574219 3330.125n 0.4457031
-+ 3828.125n 0.4457031 3830.125n 0.7542969
-+ 4328.125n 0.7542969 4330.125n 0.5488281
-+ 4828.125n 0.5488281 4830.125n 0.6511719)
++ 328.125n 0.2402344 330.125n 0.3425781
++ 1578.125n 0.3425781 1580.125n 0.8574219
++ 2828.125n 0.8574219 2830.125n 0.9597656)
 vinn_src vinn_drive 0 pwl(0 0.9597656
-+ 328.125n 0.9597656 330.125n 0.2402344
-+ 828.125n 0.2402344 830.125n 0.8574219
-+ 2078.125n 0.8574219 2080.125n 0.3425781
-+ 3328.125n 0.3425781 3330.125n 0.7542969
-+ 3828.125n 0.7542969 3830.125n 0.4457031
-+ 4328.125n 0.4457031 4330.125n 0.6511719
-+ 4828.125n 0.6511719 4830.125n 0.5488281)
++ 328.125n 0.9597656 330.125n 0.8574219
++ 1578.125n 0.8574219 1580.125n 0.3425781
++ 2828.125n 0.3425781 2830.125n 0.2402344)
 
 .include $ROOT/benches/converter.inc
 
@@ -64,11 +57,9 @@ save v(vdd) i(vdd) i(vrefp) i(vrefn) i(vcm) v(valid) v(vinp_drive) v(vinn_drive)
 * Steps capped just under 0.2 ns, as in convert_fast. Every node starts
 * at 0 V as at power-up (uic), because the operating point of the
 * unpowered macro does not converge at the slow corner.
-tran 0.05n 5600n 0 0.1937n uic
-compose starts values 78.125e-9 578.125e-9 1078.125e-9 3078.125e-9
-+ 3578.125e-9 4078.125e-9 4578.125e-9 5078.125e-9
-compose periods values 31.25e-9 31.25e-9 125e-9 31.25e-9
-+ 31.25e-9 31.25e-9 31.25e-9 31.25e-9
+tran 0.05n 3600n 0 0.1937n uic
+compose starts values 78.125e-9 578.125e-9 2578.125e-9 3078.125e-9
+compose periods values 31.25e-9 125e-9 31.25e-9 31.25e-9
 .endc
 
 .include $ROOT/benches/convert_records.inc

@@ -16,10 +16,10 @@ mode, with 16 clock cycles per conversion. The input is sampled on the top
 plates of a binary capacitor DAC with Vcm-based switching by two
 bootstrapped NMOS switches. A double-tail dynamic comparator switches its
 integration capacitance and tail current with the mode, so that low-noise
-mode integrates for about four times longer and its noise falls to about
-0.74 of the fast mode's. The conversion control, sar_ctrl, is synthesisable
-SystemVerilog and is placed and routed on the PDK's standard cells. The
-comparator is drawn in Magic and signed off on its extracted netlist.
+mode integrates about six times longer and its noise falls to 0.52 to 0.58
+of the fast mode's. The conversion control, sar_ctrl, is synthesisable
+SystemVerilog and is placed and routed on the PDK's standard cells. Every
+analog leaf cell is drawn in Magic and signed off on its extracted netlist.
 
 2 Pins
 ======
@@ -97,10 +97,10 @@ and a park switch holds each top plate at vcm until track begins, so the
 sampling switch never turns on against a top plate that has drifted.
 
 A decision of 1 moves the p side down and the n side up. The code is
-offset binary, and the transfer has a gain error from the top-plate
-parasitic (about 2.4% of the array, so codes near the ends of the range
-sit about 11 LSB inside their ideal values), which an end-point correction
-removes.
+offset binary. The top-plate parasitic shrinks the DAC's span against the
+sampled input, so the input range is smaller than the 1.6 V full scale and
+codes 0 and 1023 are reached about 775 mV from mid-scale (section 5.3). An
+end-point correction removes this gain error.
 
 5 Characteristics
 =================
@@ -108,11 +108,11 @@ removes.
 The characteristics are listed below, each at the corner where it is
 worst, with its limit. Corners are typical (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). The source column says
-"extracted" for a figure of the comparator alone on its extracted layout,
-"schematic" where the other cells take part as schematics with estimated
-wire loads (the comparator still extracted), "model" for the real-number
-model, and "logic" for the RTL or the routed logic. A corner of "none"
-marks a figure that no corner bears on.
+"extracted" for transistor runs of the drawn cells' extracted netlists
+(every analog leaf is drawn; the wiring between leaves in the analog top is
+an estimated load), "model" for the real-number model, which reads the
+extracted array, and "logic" for the RTL or the routed logic. A corner of
+"none" marks a figure that no corner bears on.
 
 ===========================================  ==================  ==========  =======  =========
 Characteristic                               Limit               Value       Corner   Source
@@ -120,55 +120,60 @@ Characteristic                               Limit               Value       Cor
 Resolution                                                       10 bit
 Conversion rate, fast mode                                       2 MS/s
 Conversion rate, low-noise mode                                  500 kS/s
-Conversion error after end-point correction  at most 1 LSB       0.569 LSB   slow     schematic
-Conversion error through a mode change       at most 1 LSB       0.495 LSB   typical  schematic
-Supply current, fast mode, analog macro      at most 300 uA      12.6 uA     typical  schematic
-Comparator noise, low-noise mode (estimate)  at most 250 uV      153 uV rms  fast     extracted
-Comparator noise, fast mode (estimate)       at most 450 uV      207 uV rms  fast     extracted
-Low-noise over fast-mode noise               at most 0.8         0.744       slow     extracted
-Comparator offset sigma, untrimmed           at most 5 mV        2.74 mV     fast     extracted
-Decision time at 1 mV, fast mode             at most 6 ns        2.47 ns     slow     extracted
-Trip shift on the arrays after the MSB step  at most 0.05 LSB    0.034 LSB   typical  schematic
-Lowest switched-capacitor plate voltage      at least -0.1 V     -0.011 V    slow     extracted
-DAC error 13 ns after the 256-unit step      at most 0.1 LSB     0.015 LSB   slow     schematic
-Switch gate-source voltage                   at most 1.65 V      1.339 V     fast     schematic
-Switch gate-drain voltage                    at most 1.65 V      1.473 V     fast     schematic
-DNL, worst of 200 mismatch instances         within 0.5 LSB      0.277 LSB   none     model
-INL, worst of 200 mismatch instances                             0.310 LSB   none     model
+Input range, differential                    at least 1.55 V     1.5505 V    fast     extracted
+Conversion error after end-point correction  at most 1 LSB       0.597 LSB   fast     extracted
+Conversion error through a mode change       at most 1 LSB       @LN@   typical  extracted
+Supply current, fast mode, analog macro      at most 300 uA      22.4 uA     typical  extracted
+Comparator noise, low-noise mode (estimate)  at most 250 uV      179 uV rms  fast     extracted
+Comparator noise, fast mode (estimate)       at most 450 uV      310 uV rms  fast     extracted
+Low-noise over fast-mode noise               at most 0.8         0.577       fast     extracted
+Low-noise over fast-mode window              at least 5          5.79        fast     extracted
+Comparator offset sigma, untrimmed           at most 5 mV        3.07 mV     fast     extracted
+Decision time at 1 mV, fast mode             at most 6 ns        4.98 ns     slow     extracted
+Trip shift on the arrays after the MSB step  at most 0.05 LSB    0.017 LSB   fast     extracted
+Trip shift with every group switched         at most 0.05 LSB    0.022 LSB   slow     extracted
+Lowest switched-capacitor plate voltage      at least -0.1 V     -0.031 V    fast     extracted
+DAC error 13 ns after the 256-unit step      at most 0.1 LSB     0.049 LSB   slow     extracted
+Switch gate-source voltage                   at most 1.65 V      1.335 V     fast     extracted
+Switch gate-drain voltage                    at most 1.65 V      1.482 V     fast     extracted
+DNL, worst of 200 mismatch instances         within 0.5 LSB      0.282 LSB   none     model
+INL, worst of 200 mismatch instances                             0.333 LSB   none     model
+DNL of the extracted array, no mismatch      at most 0.1 LSB     0.021 LSB   none     model
 Model codes against transistor codes         within 1 LSB        1 LSB       all      model
-ENOB, low-noise mode, -0.5 dBFS (stretch)    at least 9.3 bit    9.83 bit    fast     model
-ENOB, fast mode, -0.5 dBFS                                       9.77 bit    fast     model
-SFDR, low-noise mode                                             82.1 dB     slow     model
+ENOB, low-noise mode, -0.5 dBFS (stretch)    at least 9.3 bit    9.81 bit    fast     model
+ENOB, fast mode, -0.5 dBFS                                       9.63 bit    fast     model
+SFDR, low-noise mode                                             83.2 dB     typical  model
 CDF fit width against the noise given        within 5%           0.7%        all      model
 CDF fit V50 against the offset given         within 5% of width  0.2%        all      model
 Logic bench failures                         0                   0           none     logic
 Unknown outputs after reset                  0                   0           none     logic
 Route violations                             0                   0           none     logic
-Setup slack, slow and fast, 5% derate        at least 0          1.132 ns    slow     logic
+Setup slack, slow and fast, 5% derate        at least 0          1.109 ns    slow     logic
 Hold slack, slow and fast, 5% derate         at least 0          0.134 ns    fast     logic
 ===========================================  ==================  ==========  =======  =========
 
 The comparator noise is an estimate from .noise. ngspice has no periodic
 noise analysis, so the input-referred spectrum of the integrating first
-stage is weighted by the integration window (about 1.15 ns in fast mode
-and 4.6 ns in low-noise mode at the fast corner) and integrated from 1 kHz
-up. Of the totals above, the part below the conversion rate is 27 uV in
-fast mode and 21 uV in low-noise mode.
+stage is weighted by the integration window, from the release of the
+precharge to the second stage's trip (0.68 ns in fast mode and 3.93 ns in
+low-noise mode at the fast corner), and integrated from 1 kHz up. Of the
+totals above, the part below the conversion rate is 27 uV in fast mode and
+22 uV in low-noise mode.
 
 The model's DNL is found from the transition levels that its own weights
 give, over 200 instances whose units are drawn from the kit's cap_cmim
 matching (1% over the square root of the area in um2, 0.5% for the 2 x 2 um
-unit) with fixed seeds. It does not depend on the corner, because the
+unit) with fixed seeds. The units and each group's wiring to the top plate
+are read from the extracted array, and the wiring gets no mismatch. It does not depend on the corner, because the
 corner scales every unit alike. The agreement row runs the eight inputs of
 the conversion rows through the whole converter on transistors and through
 the model at the same corner, noise off, with the model's top-plate gain,
 sampling pedestal and trip point taken from block runs at that corner. The
-codes agree exactly at seven of the eight inputs at the typical and fast
-corners and at five at the slow corner. They differ by 1 LSB at -102 mV
-at every corner and at +-720 mV at the slow corner. Those inputs landed
-within 0.07 LSB of a transition in the transistor run (its residue after
-the last step), where the model's omissions (DAC settling, kickback and the voltage
-dependence of the top-plate parasitic) are enough to move the code.
+codes agree at all eight inputs at the typical corner and at seven at the
+slow and fast corners, where the model's code at -309 mV is 1 LSB higher.
+The model leaves out DAC settling, kickback and the voltage dependence of
+the top-plate parasitic, which is enough to move a code whose input lands
+close to a transition.
 
 The spectra are taken on one mismatch instance, with the comparator's noise
 in each mode from its .noise estimate at the same corner, over 4096
@@ -210,12 +215,29 @@ state and counts every unknown output bit for 64 cycles after reset.
 
 Every value in sections 5 and 6 comes from one run of ``.ci/run`` on a
 clean clone of the revision that holds this datasheet, which runs
-``signoff run signoff/nyala_sar.toml`` and ``signoff run
-signoff/sar_comparator.toml``. Its wall time is recorded in the README.
+``signoff run`` on each configuration in signoff/: the converter
+(nyala_sar) and each drawn cell. Its wall time is recorded in the README.
 The offset sigma is taken over 30 seeded mismatch samples at each corner.
 The plots in this datasheet are drawn by ``make plots`` from the output of
 that run. The block notes list the development runs behind each design
 choice.
+
+5.3 Input range
+---------------
+
+The input range is measured on the top plates: each sample near one end
+of the range is held, every group is switched towards the middle, and the
+two full steps, times 512/511, are divided by the gain from the input to
+the held top plates. The range and the gain error against the 1.6 V full
+scale at each corner are listed below.
+
+=========  ==========  ==========  =============
+Corner     Range       Gain error  Sampling gain
+=========  ==========  ==========  =============
+typical    1.5540 V    -2.88%      0.99873
+slow       1.5569 V    -2.69%      0.99906
+fast       1.5505 V    -3.10%      0.99830
+=========  ==========  ==========  =============
 
 6 Power
 =======
@@ -230,13 +252,15 @@ back to back.
 =================  =======  =========
 Part               Current  Source
 =================  =======  =========
-Analog macro, vdd  12.6 uA  schematic
-Logic, vdd         141 uA   logic
-Total              154 uA   both
+Analog macro, vdd  22.4 uA  extracted
+Logic, vdd         142 uA   logic
+Total              164 uA   both
 =================  =======  =========
 
 Most of the logic's current is the clock: the 66 registers' clock pins and
-the clock tree take about 160 of its 169 uW.
+the clock tree take about 160 of its 169 uW. Of the analog macro's current,
+about half flows while the comparator holds its integration nodes before
+the release, with the tail on and the precharge devices feeding it.
 
 The references must deliver the mean currents below in fast mode (2 MS/s),
 averaged over the eight conversions of the conversion row at the typical
@@ -248,9 +272,9 @@ inputs spread over the range.
 =========  ============  =====================
 Reference  Mean current  Charge per conversion
 =========  ============  =====================
-vrefp      2.13 uA       1.07 pC
-vrefn      -2.12 uA      -1.06 pC
-vcm        0.03 uA       0.015 pC
+vrefp      2.64 uA       1.32 pC
+vrefn      -2.52 uA      -1.26 pC
+vcm        0.07 uA       0.035 pC
 =========  ============  =====================
 
 A positive current flows out of the reference into the macro.
@@ -272,26 +296,33 @@ reset and after an idle, at ff, 1.32 V, 85 C.
 -----------------------------
 
 Each side has 511 unit cap_cmim of 2.0 x 2.0 um (6.32 fF) in binary groups
-of 256 to 1, and one dummy unit at vcm, 3.2 pF in all. Every group has a
-bottom-plate driver, an inverter to vrefp and vrefn with a transmission
-gate to vcm, whose width is scaled by group (12 for group 8 down to 1).
-The vrefp PMOS is 2.5 times the width that its on resistance needs, which
-balances the comparator's kickback on a top plate held at vrefp against one
-held at vrefn. The vcm gates use L = 0.5 um (NMOS) and 0.3 um (PMOS), which have the lowest
-on resistance at the slow, cold corner.
+of 256 to 1, and one dummy unit at vcm, 3.2 pF in all. Every group has one
+pre-driver (sar_bp_logic), which makes the vrefp, vrefn and vcm enables
+from up and dn, and as many unit output stages (sar_bp_switch) as its
+scale: 12 for groups 8 and 7, 6 for group 6, 2 for group 5 and 1 for the
+others. A unit stage connects the bottom plate to vrefp through a PMOS, to
+vrefn through an NMOS, and to vcm through a transmission gate of L = 0.5 um
+(NMOS) and 0.3 um (PMOS), which has the lowest on resistance at the slow,
+cold corner. The resting groups' vcm gates set the settling of the
+256-unit step, so groups 7 and 6 carry more stages than their own steps
+need.
 
 7.3 Comparator
 --------------
 
 sar_comparator is a double-tail comparator with an 8/1.0 um NMOS input
-pair. In low-noise mode a switched cap_cmim roughly doubles the
-integration capacitance (about 35 to 40 fF per side in fast mode and 60 to
-70 fF in low-noise mode) and the fast-mode tail is turned off. The
-integration window is about 1.2 ns in fast mode and 4.7 ns in low-noise
-mode at the typical corner. In fast mode two series PMOS short the switched
-capacitor during reset, so its bottom plate never falls below vss.
-sar_comp_latch gates the comparator clock with comp_en and holds each
-decision in a NOR latch.
+pair, cascoded by 4/0.13 um NMOS with their gates on vdd. In low-noise mode
+a switched cap_cmim roughly doubles the integration capacitance (about 35
+to 40 fF per side in fast mode and 60 to 70 fF in low-noise mode) and the
+fast-mode tail is turned off. The precharge devices hold the integration
+nodes at vdd until release, made from evalb by a slow stage and two fast
+inverters, rises about 1.9 ns after the tail turns on at ss, 1.08 V,
+-20 C. The tail's kick on the top plates dies out in that time, and the
+cascodes keep the falling integration nodes off the input pair, so the
+comparator's trip does not follow the DAC's state. In fast mode two series
+PMOS short the switched capacitor during reset, so its bottom plate never
+falls below vss. sar_comp_latch gates the comparator clock with comp_en
+and holds each decision in a NOR latch.
 
 7.4 Conversion logic
 --------------------
@@ -320,15 +351,39 @@ clock gate does, and holds the decision otherwise.
 8 Layout
 ========
 
-The comparator is 733 um2, drawn by layout/sar_comparator.tcl with the
-kit's device generators. The input pair is one diffusion of ten fingers
-with dummies at both ends and a guard ring, and the capacitors and second
-stage are mirrored about the cell's axis. It is clean in the kit's DRC
-deck, matches its schematic in LVS, and has 81 fF of extracted wiring. Its
-LU.b and wide-metal spacing are measured by the project's own script, with
-no violation. The other analog cells are not drawn.
+Every analog leaf cell is drawn by one Magic script in layout/ with the
+kit's device generators, is clean in the kit's DRC deck, matches its
+schematic in LVS, and is simulated from its extracted netlist
+(capacitance only) in every bench. Their LU.b and wide-metal spacing are
+measured by the project's own script, with no violation. The cells are
+listed below.
+
+==============  ===========  ====================================================
+Cell            Area         Layout
+==============  ===========  ====================================================
+sar_bootstrap   759 um2      switch and park switch on one substrate-tie rail,
+                             the boost capacitor above, the boosted gate net on
+                             one short track away from vin and top
+sar_comp_latch  200 um2      one row of PMOS over NMOS columns, eval and evalb on
+                             adjacent tracks of equal length
+sar_comparator  733 um2      input pair as one diffusion of ten fingers with end
+                             dummies and a guard ring, cascodes, capacitors and
+                             second stage mirrored about the cell's axis
+sar_cdac        17,197 um2   511 units and the vcm dummy in a common-centroid
+                             floorplan with a ring of dummy units, the top plate
+                             on TopMetal1, shielded bottom-plate lines, one
+                             pre-driver and the unit output stages of each group
+                             at the array's edge
+==============  ===========  ====================================================
+
+The extracted array's top plate has 68 fF of wiring to everything but the
+groups (2.0% of the array), and each group's bottom-plate wiring adds
+0.38 fF per unit to its weight. The DNL of those capacitances with no
+mismatch is 0.021 LSB.
 
 .. image:: sar_comparator_layout.png
+
+.. image:: sar_cdac_layout.png
 
 The routed logic block has no route violation in the router's own check,
 which leaves out the LEF58 enclosure rules of Cont and Via1. The flow's
@@ -341,18 +396,21 @@ block, because no metal fill is added.
 
 The following items are open.
 
-- The trip shift after the MSB step exceeds its 0.05 LSB at two corner
-  crossings (0.097 LSB at ff, 1.08 V, 85 C and 0.064 LSB at ff, 1.32 V,
-  -20 C), where the full conversion was not run.
 - The sign-off tool takes no bench that reads a layout rather than a
   netlist, so the own LU.b and wide-metal spacing rows stand open there,
   and ``make rules`` in CI runs them instead.
-- Only the comparator is drawn. The switches, the arrays, their drivers and
-  the latch are simulated from schematics with estimated wire loads.
+- The analog top is not drawn: the wiring between the leaves is an
+  estimated load, and the macro is not assembled.
 - The model leaves out DAC settling, kickback and the voltage dependence of
   the top-plate parasitic, and its linearity takes capacitor mismatch
   alone.
+- The input range meets its 1.55 V with 0.5 mV to spare at the fast
+  corner.
+- The input range misses its 1.55 V at two corner crossings with the
+  passives at bcs (1.5496 V at ff, 1.08 V, 85 C and 1.5498 V at ss,
+  1.08 V, -20 C), where the full conversion was not run.
 - The logic block has no metal fill, and its KLayout DRC is not run in CI.
+- The offset calibration that the specification announces is not built.
 
 10 Documents
 ============

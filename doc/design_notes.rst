@@ -235,11 +235,11 @@ the falling integration nodes off the input pair's drains, so neither
 part reaches the top plates while the first stage integrates. Either
 alone leaves one part. The release made from eval rose over 1 ns, so the
 precharge devices let go gradually and the window had no clear start. The
-release is now made from evalb by a slow stage (PMOS 0.15/2 um, 1.2 ns at
-ss, 1.08 V, -20 C and 0.7 ns at ff, 1.32 V, 85 C) followed by two fast
-inverters, which give a 0.1 ns edge. The precharge devices are 2 um wide,
-so they hold di_p and di_n within 40 mV of vdd against the pair's current
-until the release.
+release is now made from evalb by a slow stage (a PMOS pull-up of 0.15 um
+width, whose length sets the delay) followed by two fast inverters, which
+give a 0.1 ns edge. The precharge devices are 2 um wide, so they hold di_p
+and di_n within 40 mV of vdd against the pair's current until the release.
+Section 3.8 gives the length chosen.
 
 A schematic run of this form showed 0.11 LSB after the MSB step. That run
 used the array schematic without its estimated wire loads, which had just
@@ -281,6 +281,45 @@ showed no such error. The bench now sets both states right after sampling
 and measures the second evaluation, so each figure is the kickback's
 alone. Settling is held apart by dac_step_settling, and the conversion
 rows hold the two together.
+
+3.8 Length of the release delay
+-------------------------------
+
+With the DAC settled before the measured evaluation (section 3.7), the
+after-MSB state still moved the trip at the slow corner. The resting
+groups' bottom plates, held at vcm by their weak long-channel gates, are
+dragged by the tail's kick and recover with a time constant of about
+0.9 ns at ss, 1.08 V, -20 C, and group 8 on vrefp on one side and vrefn on
+the other turns that into a top-plate difference of about 120 uV at a
+release 1.3 ns after the edge. A longer delay lets more of it die out, and
+adds to the decision time. The runs below are comparator_context on the
+extracted cells at the slow corner, and comparator_decision in the
+comparator's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Slow stage PMOS length
+     - after MSB (LSB)
+     - every group (LSB)
+     - decision time (ns)
+   * - 2 um (1.2 ns at ss)
+     - 0.067
+     - 0.031
+     - 3.50
+   * - 3.5 um (2.2 ns at ss)
+     - 0.015
+     - 0.022
+     - 4.90
+   * - 3 um (1.9 ns at ss)
+     - 0.025
+     - 0.022
+     - 4.40
+
+At 3.5 um the decision time reached 6.05 ns at the ss, 1.08 V, 85 C
+crossing, over the 6 ns of the slow corner's row, so the design uses 3 um,
+which holds both trip-shift rows with half their limit to spare.
 
 4 Model and logic
 =================

@@ -328,7 +328,7 @@ and the logic's power and are not built yet.
        differential.
      - serious
      - The input pair is cascoded, so the falling integration nodes no
-       longer reach its gates, and the precharge is released about 1.2 ns
+       longer reach its gates, and the precharge is released about 1.9 ns
        after the tail turns on, when the tail's kick has died out
        (design notes, section 3.5). The drivers are not rebalanced.
      - comparator_context at every corner (own rows residue_shift and

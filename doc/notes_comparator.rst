@@ -10,10 +10,17 @@ Comparator design notes
 ========
 
 sar_comparator is a double-tail dynamic comparator. The first stage is an
-NMOS input pair on a clocked NMOS tail. While eval is low, PMOS devices
-precharge the integration nodes di_p and di_n to vdd. When eval rises, the
-pair discharges them at a rate set by the tail current and the integration
-capacitance. The second stage is a cross-coupled latch with a PMOS tail
+NMOS input pair on a clocked NMOS tail, cascoded by two NMOS with their
+gates on vdd. While release is low, PMOS devices hold the integration nodes
+di_p and di_n at vdd. When eval rises, the tail turns on and the pair's
+current flows through the precharge devices. About 1.9 ns later at the
+slow corner, release rises, and the pair discharges the integration nodes
+at a rate set by the tail current and the integration capacitance. The
+tail's kick on the top plates has died out by then, and the cascodes keep
+the falling integration nodes off the input pair, so the comparator's trip
+does not follow the DAC's state (design notes, section 3.5). release is
+made from evalb by a PMOS of 0.15/3 um, which sets the delay, and two
+fast inverters, which give it a 0.1 ns edge. The second stage is a cross-coupled latch with a PMOS tail
 clocked by evalb. The devices driven by di_p and di_n hold outp and outn low
 during reset and release them as the integration nodes fall, so outp rises
 when inp is above inn.
@@ -32,12 +39,13 @@ of evalb and lownoise generates inside the cell.
 sar_comp_latch makes eval as the NOR of clk and the inverted comp_en, and
 buffers it into eval and evalb. A NOR latch holds the decision. outp sets it,
 outn clears it, and both outputs low in reset hold it. decision is driven by
-an inverter and loaded with 3 fF of wire.
+an inverter. sar_comp_latch is drawn too (layout/sar_comp_latch.tcl), and
+every bench simulates its extracted netlist.
 
 Both cells are xschem schematics drawn with wires, with the reason for
 each size beside its device, and are their own sources. sar_comparator is
-also drawn in Magic by layout/sar_comparator.tcl (section 5), and every
-bench simulates its extracted netlist.
+drawn in Magic by layout/sar_comparator.tcl (section 5), and every bench
+simulates its extracted netlist.
 
 2 Device sizes
 ==============
@@ -51,7 +59,9 @@ Device                 W (um)    L (um)    Reason
 Min_p, Min_n           8         1.0       W L = 8 um2 for offset, wide for gm/Id
 Mtail_low              0.5       2.0       low-noise current, T_int near 4.5 ns
 Mtail_fast             0.5       0.5       added fast-mode current, T_int near 1.2 ns
-Mpre_p, Mpre_n         0.5       0.13      precharge, little added capacitance
+Min_p, Min_n cascodes  4         0.13      Mcas: hold the pair's drains as di falls
+Mpre_p, Mpre_n         2         0.13      hold di within 40 mV of vdd until release
+Mrelease_slow_p        0.15      3         release delay, about 1.9 ns at ss
 Mreset_p, Mreset_n     2         0.4       second-stage input, di trip near 0.45 V
 Mtail_latch            2         0.13      decision in 2.1 ns at the slow corner
 Mlatch (N / P)         1 / 2     0.26      latch pair, W and L doubled for offset
@@ -62,7 +72,7 @@ Clow_p, Clow_n         4.4       4.4       low-noise addition, 30 fF
 =====================  ========  ========  ==========================================
 
 The cell carries no wire loads of its own. Its wiring comes from the
-extraction of its layout (81 fF in all, 12.2 fF on each of di_p and di_n).
+extraction of its layout (9.57 fF on di_p and 9.58 fF on di_n).
 
 3 Integration capacitance
 =========================
@@ -90,27 +100,27 @@ fast       low-noise    61.3                55.0
 The benches run the comparator with sar_comp_latch, a 32 MHz clock through
 50 ohm with 0.25 ns edges, and inputs through 500 ohm onto 3.2 pF of cap_cmim
 per side at a common mode of 0.6 V. The figures below come from the CI
-sign-off run of the drawn comparator, on its extracted netlist, with the
-latch as a schematic.
+sign-off run of the converter (nyala_sar), with every cell extracted.
 
 =============================  ==========  ==========  ==========  ========
 Figure                         typical     slow        fast        Limit
 =============================  ==========  ==========  ==========  ========
-decision time at 1 mV (ns)                 2.47                    6
-offset sigma, 30 samples (mV)  2.61        2.62        2.74        5
-noise, low-noise mode (uV)     132         118         153         250
-noise, fast mode (uV)          180         158         207         450
-low-noise over fast noise      0.735       0.744       0.739       0.8
-lowest switched plate (V)      -0.009      -0.011      -0.005      -0.1
+decision time at 1 mV (ns)                 4.98                    6
+offset sigma, 30 samples (mV)  2.61        2.45        3.07        5
+noise, low-noise mode (uV)     159         145         179         250
+noise, fast mode (uV)          289         278         310         450
+low-noise over fast noise      0.552       0.520       0.577       0.8
+low-noise over fast window     6.02        6.24        5.79        5
+lowest switched plate (V)      -0.027      -0.022      -0.031      -0.1
 =============================  ==========  ==========  ==========  ========
 
 The decision time is measured from the clk falling edge at 50% to decision
 at vdd/2, with 1 mV beyond the trip point after a decision of the other sign
 (50 mV), and the worse of the two signs is reported. The trip point is found
-first by the same bisection as the offset bench, without mismatch. On the
-schematic of the first circuit it was 2.15 ns at the slow corner; the
-extracted wiring (12.2 fF on each integration node against the 2 fF
-estimated) lengthens it to 2.47 ns.
+first by the same bisection as the offset bench, without mismatch. It was
+2.47 ns before the release delay, which adds about 1.9 ns at the slow
+corner and removes the tail's turn-on from the integration. The comparator's
+own configuration, with the latch as a schematic, gives 4.90 ns.
 
 Each offset sample draws the kit's MOS mismatch with its own fixed seed (1
 to 30). The draw stays the same over the 14 transient runs of one
@@ -135,7 +145,9 @@ Input pair                  one diffusion of ten fingers of 2 / 1.0 um, in
 Guard ring                  ptap ring around the pair, tied to vss
 Capacitors, second stage    Cint, Clow, Mlow, Mequal, Mpre, Mreset and the
                             latch mirrored about the cell's vertical axis
-Integration-node wiring     12.18 fF on di_p and 12.19 fF on di_n, extracted
+Cascodes, release chain     cascodes mirrored beside the pair's guard ring;
+                            release on its own track to both Mpre gates
+Integration-node wiring     9.57 fF on di_p and 9.58 fF on di_n, extracted
 Ports                       every port and di_p, di_n, low_p, low_n labelled
                             on metal in the top cell
 ==========================  ================================================
@@ -148,7 +160,7 @@ layout-png``.
 .. image:: sar_comparator_layout.png
 
 The layout passes the kit's KLayout DRC deck and matches the schematic in
-LVS (27 devices, 9 ports) as signed off by signoff/sar_comparator.toml.
+LVS (35 devices, 9 ports) as signed off by signoff/sar_comparator.toml.
 The project's own script, layout/rule_check.py, measures LU.b and the
 wide-metal spacing rules on it as a command bench (own rows layout_lu_b
 and layout_wide_metal_space). The kit's deck also holds both rules. In one

@@ -138,15 +138,15 @@ The bench computes the load of each output that enters the analog macro
 (nyala_sar/flow_loads.py). It reads nyala_sar_analog from
 spice/nyala_sar_analog.spice and its cells from the netlist that the
 sign-off hands the bench, follows each input net down the hierarchy with
-the instances' parameters (the drivers' scale of 1 to 12), and sums the
+the instances' parameters (the pre-drivers' scale of 1 to 12), and sums the
 gate area of the MOS devices on it. The area is multiplied by the oxide
 capacitance from toxo and epsroxo of the PSP model (SG13G2_dev, model
 parameters, sg13g2_moslv_parm.lib), 15.41 fF/um2 for sg13_lv_nmos and
 17.53 fF/um2 for sg13_lv_pmos. Overlap and fringe are not counted, and an
 allowance of 8 fF (about 100 um of Metal2) is added for the wire. Each
 load is written into the run's SDC as set_load. The bench therefore lists
-sar_bp_driver, sar_comp_latch, sar_bootstrap, sar_comparator (extracted)
-and sar_cdac.
+sar_comp_latch, sar_bootstrap, sar_comparator and sar_cdac, all extracted;
+the array's pre-drivers (sar_bp_logic) are flat in its extracted netlist.
 
 The loads are listed below.
 
@@ -157,20 +157,17 @@ The loads are listed below.
    * - Output
      - Gates
      - Load (fF)
-   * - up and dn, group 8 (scale 12)
-     - one sar_bp_driver
+   * - up and dn, groups 8 and 7 (scale 12)
+     - one sar_bp_logic
      - 63.4
-   * - up and dn, group 7 (scale 8)
-     - one sar_bp_driver
-     - 45.0
-   * - up and dn, group 6 (scale 4)
-     - one sar_bp_driver
-     - 26.5
+   * - up and dn, group 6 (scale 6)
+     - one sar_bp_logic
+     - 35.7
    * - up and dn, group 5 (scale 2)
-     - one sar_bp_driver
+     - one sar_bp_logic
      - 17.2
    * - up and dn, groups 0 to 4
-     - one sar_bp_driver
+     - one sar_bp_logic
      - 12.6
    * - sample
      - two sar_bootstrap
@@ -282,7 +279,7 @@ The bench stanza in signoff/nyala_sar.toml is given below.
    [[bench]]
    name       = "logic_flow"
    command    = "flow/logic_flow.sh"
-   cell       = ["sar_bp_driver", "sar_comp_latch", "sar_bootstrap", "sar_comparator", "sar_cdac"]
+   cell       = ["sar_comp_latch", "sar_bootstrap", "sar_comparator", "sar_cdac"]
    no_corners = "the flow times its own slow and fast corners"
    minutes    = 30
 

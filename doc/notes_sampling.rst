@@ -65,18 +65,22 @@ The devices are listed below.
      - 2 / 0.5
      - top plate to vcm while park is high
 
-1.2 Bottom-plate driver (sar_bp_driver)
----------------------------------------
+1.2 Bottom-plate drivers (sar_bp_logic, sar_bp_switch)
+------------------------------------------------------
 
-The driver has a pre-driver from vdd, an output pair with the PMOS source at
-vrefp and the NMOS source at vrefn, and a transmission gate to vcm enabled by
-not (up or dn). Every width and junction is multiplied by the parameter
-scale. At scale 1 the output PMOS is 2.5 um, the output NMOS 0.5 um, and
-the vcm gate 1 um NMOS at L = 0.5 um in parallel with 1 um PMOS at L =
-0.3 um. The output PMOS is 2.5 times the width that its on resistance
-needs, so that the comparator's kickback sees the same impedance on a top
-plate whose group is held at vrefp as on one held at vrefn (design notes,
-section 3.2).
+Each group has one pre-driver, sar_bp_logic, from vdd, which makes the
+gate signals of the output stage from up and dn (the vcm enable is
+not (up or dn)), and as many unit output stages, sar_bp_switch, as its
+scale. A unit stage is an output pair with the PMOS source at vrefp and
+the NMOS source at vrefn, and a transmission gate to vcm. The pre-driver's
+widths are multiplied by its scale, so it drives that many stages as fast
+as one stage is driven at scale 1. In a unit stage the output PMOS is
+2.5 um, the output NMOS 0.5 um, and the vcm gate 1 um NMOS at L = 0.5 um in
+parallel with 1 um PMOS at L = 0.3 um. The output PMOS is 2.5 times the
+width that its on resistance needs. It was sized so that the comparator's
+kickback saw the same impedance on a top plate held at vrefp as on one held
+at vrefn (design notes, section 3.2); the comparator's delayed release has
+since taken that role (section 3.5 of the same notes).
 
 The vcm gate lengths come from a sweep at ss, 1.08 V, -20 C with the source
 at vcm and the gate at vdd or vss. The on resistance of a 10 um wide device
@@ -110,9 +114,10 @@ L = 10 um the figures are 11.6 kohm and 93.8 kohm.
 ------------------------------
 
 spice/make_cdac.py types out one side. Group k has 2^k unit cap_cmim of
-2.0 um x 2.0 um (6.32 fF each), each its own instance, and one driver. A
-dummy unit has its bottom at vcm. The driver scales per group are listed
-below.
+2.0 um x 2.0 um (6.32 fF each), each its own instance, one pre-driver and
+as many unit output stages as its scale. A dummy unit has its bottom at
+vcm, and the ring of dummy units around the drawn array has both plates on
+vss. The scales per group are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +135,8 @@ below.
      - 0
    * - scale
      - 12
-     - 8
-     - 4
+     - 12
+     - 6
      - 2
      - 1
      - 1
@@ -139,9 +144,12 @@ below.
      - 1
      - 1
 
-Each bottom plate carries an estimated wire load of 0.08 fF/um over a 60 um
-trunk plus 6 um per unit (128 fF on group 8). The top plate carries 40 fF
-for its grid over the array.
+The array is drawn (layout/sar_cdac.tcl), so its wiring comes from the
+extraction: 68 fF from the top plate to everything but the groups, and
+about 0.38 fF per unit from each group's bottom-plate line to the top
+plate. The estimated wire loads that the schematic carried before the
+drawing (0.08 fF/um on each bottom plate, 40 fF on the top plate) are
+gone.
 
 2 Results
 =========

@@ -39,10 +39,10 @@ set latch_p_w       2.0
 set latch_p_l       0.26
 set tail_latch_w    2.0
 set tail_latch_l    0.13
-# Release delay: the long pull-up lets release_slow rise in about 2.2 ns at
+# Release delay: the long pull-up lets release_slow rise in about 1.9 ns at
 # ss and the short pull-down resets it at once; two fast stages sharpen it
 set release_slow_p_w 0.15
-set release_slow_p_l 3.5
+set release_slow_p_l 3.0
 set release_slow_n_w 0.3
 set release_slow_n_l 0.13
 set release_inv_p_w 0.5

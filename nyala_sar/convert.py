@@ -4,7 +4,7 @@
 """Post script of the conversion benches.
 
 Reads the "record" lines that the deck echoes into run.log, one for each
-conversion: index, differential input (V), output code, and the
+conversion (eight unless the count is given as the argument): index, differential input (V), output code, and the
 differential top-plate voltage 1.6 ns before the last evaluation, after
 the last DAC step, and one cycle before that (V). The last DAC step moves
 the unit group, so the difference of the two top-plate readings is one LSB
@@ -58,9 +58,12 @@ def read_records(path, count=CONVERSIONS):
     return inputs, codes, residues
 
 
-def main():
+def main(argv):
+    if len(argv) > 2:
+        raise ValueError("usage: python3 -m nyala_sar.convert [CONVERSIONS]")
+    count = int(argv[1]) if len(argv) > 1 else CONVERSIONS
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    inputs, codes, residues = read_records(os.path.join(folder, "run.log"))
+    inputs, codes, residues = read_records(os.path.join(folder, "run.log"), count)
     scores = errors(inputs, codes, residues)
     for vin, code, residue, score in zip(inputs, codes, residues, scores):
         print(f"input {vin * 1e3:+9.3f} mV: code {code:4d}, "
@@ -70,7 +73,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (OSError, ValueError) as error:
         print(f"convert: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,12 +9,12 @@ Double-tail comparator with switched integration
 ----------------------------------------------------------------} -1220 -900 0 0 0.3 0.3 {}
 
 T {Cascodes and precharge release} -420 -1180 0 0 0.25 0.25 {}
-T {Integration starts when release rises, about 2.2 ns after evalb falls at ss, 1.08 V, -20 C. By then the
+T {Integration starts when release rises, about 1.9 ns after evalb falls at ss, 1.08 V, -20 C. By then the
 top plates have settled from the tail's turn-on, and the cascodes keep the falling di nodes off them.} -420 -1150 0 0 0.2 0.2 {}
 T {W as the pair's fingers
 at 0.13 um: little C on di} -340 -1000 0 1 0.2 0.2 {}
 T {as Mcas_p} 340 -1000 0 0 0.2 0.2 {}
-T {L 3.5 um: slow rise of release_slow
+T {L 3 um: slow rise of release_slow
 sets the delay, fast fall resets} 460 -950 0 1 0.2 0.2 {}
 T {two fast stages give release
 a sharp edge (0.1 ns)} 940 -950 0 0 0.2 0.2 {}
@@ -362,7 +362,7 @@ N 520 -960 560 -960 {lab=vss}
 N 480 -1060 480 -1010 {lab=evalb}
 N 480 -1010 480 -960 {lab=evalb}
 N 440 -1010 480 -1010 {lab=evalb}
-C {pfet.sym} 500 -1060 0 0 {name=Mrelease_slow_p w=0.15u l=3.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {pfet.sym} 500 -1060 0 0 {name=Mrelease_slow_p w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {nfet.sym} 500 -960 0 0 {name=Mrelease_slow_n w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 520 -1120 2 0 {name=l150 lab=vdd}
 C {devices/lab_pin.sym} 560 -1060 2 0 {name=l151 lab=vdd}
