@@ -122,15 +122,15 @@ Conversion rate, fast mode                                       2 MS/s
 Conversion rate, low-noise mode                                  500 kS/s
 Input range, differential                    at least 1.55 V     1.5505 V    fast     extracted
 Conversion error after end-point correction  at most 1 LSB       0.597 LSB   fast     extracted
-Conversion error through a mode change       at most 1 LSB       @LN@   typical  extracted
-Supply current, fast mode, analog macro      at most 300 uA      22.4 uA     typical  extracted
+Conversion error through a mode change       at most 1 LSB       0.021 LSB   typical  extracted
+Supply current, fast mode, analog macro      at most 300 uA      20.8 uA     typical  extracted
 Comparator noise, low-noise mode (estimate)  at most 250 uV      179 uV rms  fast     extracted
 Comparator noise, fast mode (estimate)       at most 450 uV      310 uV rms  fast     extracted
 Low-noise over fast-mode noise               at most 0.8         0.577       fast     extracted
 Low-noise over fast-mode window              at least 5          5.79        fast     extracted
-Comparator offset sigma, untrimmed           at most 5 mV        3.07 mV     fast     extracted
-Decision time at 1 mV, fast mode             at most 6 ns        4.98 ns     slow     extracted
-Trip shift on the arrays after the MSB step  at most 0.05 LSB    0.017 LSB   fast     extracted
+Comparator offset sigma, untrimmed           at most 5 mV        2.79 mV     fast     extracted
+Decision time at 1 mV, fast mode             at most 6 ns        4.48 ns     slow     extracted
+Trip shift on the arrays after the MSB step  at most 0.05 LSB    0.025 LSB   slow     extracted
 Trip shift with every group switched         at most 0.05 LSB    0.022 LSB   slow     extracted
 Lowest switched-capacitor plate voltage      at least -0.1 V     -0.031 V    fast     extracted
 DAC error 13 ns after the 256-unit step      at most 0.1 LSB     0.049 LSB   slow     extracted
@@ -214,7 +214,8 @@ state and counts every unknown output bit for 64 cycles after reset.
 --------
 
 Every value in sections 5 and 6 comes from one run of ``.ci/run`` on a
-clean clone of the revision that holds this datasheet, which runs
+clean clone of revision 55dfb7b, whose circuits, benches and
+configurations this revision holds unchanged. It runs
 ``signoff run`` on each configuration in signoff/: the converter
 (nyala_sar) and each drawn cell. Its wall time is recorded in the README.
 The offset sigma is taken over 30 seeded mismatch samples at each corner.
@@ -252,15 +253,15 @@ back to back.
 =================  =======  =========
 Part               Current  Source
 =================  =======  =========
-Analog macro, vdd  22.4 uA  extracted
+Analog macro, vdd  20.8 uA  extracted
 Logic, vdd         142 uA   logic
-Total              164 uA   both
+Total              163 uA   both
 =================  =======  =========
 
 Most of the logic's current is the clock: the 66 registers' clock pins and
-the clock tree take about 160 of its 169 uW. Of the analog macro's current,
-about half flows while the comparator holds its integration nodes before
-the release, with the tail on and the precharge devices feeding it.
+the clock tree take about 160 of its 169 uW. In the analog macro, the
+comparator's tail current also flows through the precharge devices while
+they hold the integration nodes before the release.
 
 The references must deliver the mean currents below in fast mode (2 MS/s),
 averaged over the eight conversions of the conversion row at the typical

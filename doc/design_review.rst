@@ -348,8 +348,8 @@ and the logic's power and are not built yet.
        integration capacitances, with little margin on the 0.8 row.
      - minor
      - No change to the capacitors. With the delayed release the fast
-       mode integrates from full current, and the ratio is now 0.53 to
-       0.57 (design notes, section 3.6).
+       mode integrates from full current, and the ratio is now 0.52 to
+       0.58 (design notes, section 3.6).
      - comparator_noise at every corner (own row noise_ratio, at most 0.8)
    * - S6
      - A per-group rule of 0.1 unit of top-plate coupling per 128 units

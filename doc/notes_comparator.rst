@@ -105,12 +105,12 @@ sign-off run of the converter (nyala_sar), with every cell extracted.
 =============================  ==========  ==========  ==========  ========
 Figure                         typical     slow        fast        Limit
 =============================  ==========  ==========  ==========  ========
-decision time at 1 mV (ns)                 4.98                    6
-offset sigma, 30 samples (mV)  2.61        2.45        3.07        5
+decision time at 1 mV (ns)                 4.48                    6
+offset sigma, 30 samples (mV)  2.33        2.20        2.79        5
 noise, low-noise mode (uV)     159         145         179         250
-noise, fast mode (uV)          289         278         310         450
-low-noise over fast noise      0.552       0.520       0.577       0.8
-low-noise over fast window     6.02        6.24        5.79        5
+noise, fast mode (uV)          288         276         310         450
+low-noise over fast noise      0.553       0.523       0.577       0.8
+low-noise over fast window     6.00        6.19        5.79        5
 lowest switched plate (V)      -0.027      -0.022      -0.031      -0.1
 =============================  ==========  ==========  ==========  ========
 
@@ -120,7 +120,7 @@ at vdd/2, with 1 mV beyond the trip point after a decision of the other sign
 first by the same bisection as the offset bench, without mismatch. It was
 2.47 ns before the release delay, which adds about 1.9 ns at the slow
 corner and removes the tail's turn-on from the integration. The comparator's
-own configuration, with the latch as a schematic, gives 4.90 ns.
+own configuration, with the latch as a schematic, gives 4.40 ns.
 
 Each offset sample draws the kit's MOS mismatch with its own fixed seed (1
 to 30). The draw stays the same over the 14 transient runs of one

@@ -32,8 +32,9 @@ The conversion control is a synchronous SystemVerilog state machine.
 ## Results
 
 The figures below come from the sign-off run made by `.ci/run` on a clean
-clone (`signoff run` on each configuration in signoff/). Every analog leaf
-cell is drawn in Magic: sar_bootstrap, sar_comp_latch, sar_comparator and
+clone of revision 55dfb7b (`signoff run` on each configuration in
+signoff/), whose circuits, benches and configurations are unchanged since.
+Every analog leaf cell is drawn in Magic: sar_bootstrap, sar_comp_latch, sar_comparator and
 sar_cdac (one DAC side with its drivers, placed twice). Every bench
 simulates their extracted netlists (capacitance only), and only the wiring
 between the leaves in the analog top is an estimated load. A figure is
@@ -50,11 +51,11 @@ parentheses.
 |---|---|---|---|---|
 | conversion error after end-point correction, fast mode | at most 1 LSB | 0.107 LSB | typical | extracted |
 | conversion error after end-point correction, fast mode | at most 1 LSB | 0.597 LSB (0.107 typical, 0.426 slow) | fast | extracted |
-| supply current, fast mode, references excluded | at most 300 uA | 22.4 uA analog macro, 142 uA logic, 164 uA in all | typical | extracted; logic from the flow's power report |
+| supply current, fast mode, references excluded | at most 300 uA | 20.8 uA analog macro, 142 uA logic, 163 uA in all | typical | extracted; logic from the flow's power report |
 | comparator noise, low-noise mode (estimate from .noise, total from 1 kHz) | at most 250 uV rms | 179 uV (159 typical, 145 slow) | fast | extracted |
-| comparator noise, fast mode (estimate from .noise, total from 1 kHz) | at most 450 uV rms | 310 uV (289 typical, 278 slow) | fast | extracted |
-| comparator offset sigma, 30 samples | at most 5 mV | 3.07 mV (2.61 typical, 2.45 slow) | fast | extracted |
-| decision time at 1 mV, fast mode | at most 6 ns | 4.98 ns | slow | extracted |
+| comparator noise, fast mode (estimate from .noise, total from 1 kHz) | at most 450 uV rms | 310 uV (288 typical, 276 slow) | fast | extracted |
+| comparator offset sigma, 30 samples | at most 5 mV | 2.79 mV (2.33 typical, 2.20 slow) | fast | extracted |
+| decision time at 1 mV, fast mode | at most 6 ns | 4.48 ns | slow | extracted |
 | DNL, worst of 200 capacitor-mismatch instances | within 0.5 LSB | 0.282 LSB | none | model of the extracted array |
 | model codes against transistor codes, eight inputs | within 1 LSB | 1 LSB at slow and fast, 0 at typical | all | model and extracted |
 | ENOB, low-noise mode, -0.5 dBFS sine (stretch) | at least 9.3 bit | 9.81 bit (9.83 typical, 9.85 slow) | fast | model |
@@ -68,14 +69,14 @@ specification reaches.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| conversion error through a fast, low-noise, fast mode change | at most 1 LSB | @LN@ | typical | extracted |
+| conversion error through a fast, low-noise, fast mode change | at most 1 LSB | 0.021 LSB | typical | extracted |
 | DAC error 13 ns after the 256-unit step | at most 0.1 LSB | 0.049 LSB | slow | extracted |
 | sampling switch gate-source voltage | at most 1.65 V | 1.335 V | fast | extracted |
 | sampling switch gate-drain voltage, back to back, after reset and after idle | at most 1.65 V | 1.482 V | fast | extracted |
-| low-noise over fast-mode comparator noise | at most 0.8 | 0.577 (0.552 typical, 0.520 slow) | fast | extracted |
-| low-noise over fast-mode integration window | at least 5 | 5.79 (6.02 typical, 6.24 slow) | fast | extracted |
-| comparator trip shift on the arrays after the MSB step | at most 0.05 LSB | 0.017 LSB (0.010 typical, 0.015 slow) | fast | extracted |
-| comparator trip shift on the arrays with every group switched | at most 0.05 LSB | 0.022 LSB (0.015 typical, 0.016 fast) | slow | extracted |
+| low-noise over fast-mode comparator noise | at most 0.8 | 0.577 (0.553 typical, 0.523 slow) | fast | extracted |
+| low-noise over fast-mode integration window | at least 5 | 5.79 (6.00 typical, 6.19 slow) | fast | extracted |
+| comparator trip shift on the arrays after the MSB step | at most 0.05 LSB | 0.025 LSB (0.007 typical, 0.022 fast) | slow | extracted |
+| comparator trip shift on the arrays with every group switched | at most 0.05 LSB | 0.022 LSB (0.015 typical, 0.017 fast) | slow | extracted |
 | input range, differential | at least 1.55 V | 1.5505 V (1.5540 typical, 1.5569 slow) | fast | extracted |
 | lowest voltage on a switched-capacitor plate | at least -0.1 V | -0.031 V (-0.027 typical, -0.022 slow) | fast | extracted |
 | wrong or unresolved decisions through 12 mode changes in 13 conversions | 0 | 0 at every corner | all | extracted |
@@ -90,8 +91,8 @@ DRC, LVS and one row on that cell alone, extracted. Each ended SIGNOFF PASS.
 | Cell | Area | Own row | Value | Corner |
 |---|---|---|---|---|
 | sar_bootstrap | 759 um2 | gate-drain voltage of the switch, at most 1.65 V | 1.487 V | fast |
-| sar_comp_latch | 200 um2 | clock gate and latch share of the decision, at most 1.0 ns | 0.856 ns | slow |
-| sar_comparator | 733 um2 | decision time at 1 mV, at most 6 ns | 4.90 ns | slow |
+| sar_comp_latch | 200 um2 | clock gate and latch share of the decision, at most 1.0 ns | 0.855 ns | slow |
+| sar_comparator | 733 um2 | decision time at 1 mV, at most 6 ns | 4.40 ns | slow |
 | sar_cdac | 17,197 um2 | DAC error 13 ns after the 256-unit step, at most 0.1 LSB | 0.049 LSB | slow |
 
 The input range is the DAC's full span on the top plates, 1024 LSB of the
@@ -100,8 +101,8 @@ DAC's own step over the sampling gain, so the converter's gain error is
 reached about 775 mV from mid-scale, and the end-point correction removes
 the gain error.
 
-Five planted faults, in six fault entries, are caught in CI: the switched integration capacitor
-Clow drawn with half its side (the window ratio falls below 5), a missing
+Five planted faults, in six fault entries, are caught in CI: the switched
+integration capacitor Clow drawn with half its side (the window ratio falls below 5), a missing
 via in the comparator's layout (LVS fails), one unit of group 3 drawn on
 group 2's bottom-plate line in the array's layout (LVS of sar_cdac fails,
 and the model's DNL of the extracted array rises past 0.5 LSB), the array
@@ -155,7 +156,11 @@ sign-off run's output, with `make plots`.
 `.ci/run` builds everything, runs `signoff run` on each configuration in
 signoff/, then `make rules` and `make test`, on a fresh machine after
 installing make if it is missing. It fails unless each verdict is SIGNOFF
-PASS or SIGNOFF OPEN and both targets pass. @CI@
+PASS or SIGNOFF OPEN and both targets pass. The last run ended with
+nyala_sar SIGNOFF OPEN, open only on the two layout-rule rows that the tool
+cannot judge, and sar_bootstrap, sar_cdac, sar_comp_latch and
+sar_comparator SIGNOFF PASS. It took 1652 s (28 minutes) on 8 cores, in a
+clean clone of revision 55dfb7b with an empty HOME.
 
 ## Tree
 
