@@ -159,8 +159,9 @@ installing make if it is missing. It fails unless each verdict is SIGNOFF
 PASS or SIGNOFF OPEN and both targets pass. The last run ended with
 nyala_sar SIGNOFF OPEN, open only on the two layout-rule rows that the tool
 cannot judge, and sar_bootstrap, sar_cdac, sar_comp_latch and
-sar_comparator SIGNOFF PASS. It took 1652 s (28 minutes) on 8 cores, in a
-clean clone of revision 55dfb7b with an empty HOME.
+sar_comparator SIGNOFF PASS. It took 1696 s (28 minutes) on 8 cores, in a
+clean clone of revision e1c44f6 with an empty HOME, and printed every
+figure equal to the run of 55dfb7b (1652 s) that the tables quote.
 
 ## Tree
 
