@@ -4,11 +4,11 @@
 """Post script of the conversion benches.
 
 Reads the "record" lines that the deck echoes into run.log, one for each
-conversion (eight unless the count is given as the argument): index, differential input (V), output code, and the
-differential top-plate voltage 1.6 ns before the last evaluation, after
-the last DAC step, and one cycle before that (V). The last DAC step moves
-the unit group, so the difference of the two top-plate readings is one LSB
-at the top plate.
+conversion (eight unless the count is given as the argument): index,
+differential input (V), output code, and the differential top-plate
+voltage 1.6 ns before the last evaluation, after the last DAC step, and one
+cycle before that (V). The last DAC step moves the unit group, so the
+difference of the two top-plate readings is one LSB at the top plate.
 """
 
 import os
