@@ -9,30 +9,33 @@ module logic_reset;
     localparam real HALF_PERIOD_NS = 62.5;
     localparam int  UNKNOWN_EDGES  = 2;
     localparam int  RESET_EDGES    = 3;
-    localparam int  CHECKED_CYCLES = 64;
-    localparam int  OUTPUT_BITS    = 51;
+    localparam int  CONVERT_CYCLES = 64;
+    localparam int  CAL_CYCLES     = 256;
+    localparam int  LAST_CYCLES    = 20;
+    localparam int  OUTPUT_BITS    = 60;
 
     // No initial values: every input is unknown until reset
-    logic       clk, rst_n, start, lownoise;
+    logic       clk, rst_n, start, lownoise, cal;
     logic       decision;
-    logic       sample, park, comp_en, lownoise_reg, valid;
+    logic       sample, park, comp_en, lownoise_reg, valid, cal_busy;
     logic [8:0] up_p, dn_p, up_n, dn_n;
     logic [9:0] data;
+    logic [7:0] trim;
     real        vinp, vinn;
 
     sar_ctrl ctrl (
-        .clk, .rst_n, .start, .lownoise, .decision,
+        .clk, .rst_n, .start, .lownoise, .decision, .cal,
         .sample, .park, .comp_en, .lownoise_reg,
-        .up_p, .dn_p, .up_n, .dn_n, .data, .valid
+        .up_p, .dn_p, .up_n, .dn_n, .data, .valid, .cal_busy, .trim
     );
 
     nyala_sar_model adc (
-        .vinp, .vinn, .clk, .sample, .comp_en, .lownoise(lownoise_reg),
-        .up_p, .dn_p, .up_n, .dn_n, .decision
+        .vinp, .vinn, .clk, .sample, .park, .comp_en, .lownoise(lownoise_reg),
+        .up_p, .dn_p, .up_n, .dn_n, .trim, .decision
     );
 
     wire [OUTPUT_BITS-1:0] outputs = {sample, park, comp_en, lownoise_reg,
-                                      up_p, dn_p, up_n, dn_n, data, valid};
+                                      up_p, dn_p, up_n, dn_n, data, valid, cal_busy, trim};
 
     // --------------------------------------------------------------------
     // Clock, unknown for its first half period
@@ -48,10 +51,11 @@ module logic_reset;
     endtask
 
     // --------------------------------------------------------------------
-    // Reset, then two conversions back to back and one from idle
+    // Reset, two conversions back to back and one from idle, a calibration
+    // and a fast-mode conversion, which brings out the other mode's code
     // --------------------------------------------------------------------
     logic checking;
-    int   unknown_outputs, bits_checked, conversions, cycles;
+    int   unknown_outputs, bits_checked, conversions, calibrations, cycles;
 
     initial begin
         real vin;
@@ -60,6 +64,7 @@ module logic_reset;
         unknown_outputs = 0;
         bits_checked    = 0;
         conversions     = 0;
+        calibrations    = 0;
         cycles          = 0;
 
         repeat (UNKNOWN_EDGES) next_cycle();
@@ -69,6 +74,7 @@ module logic_reset;
         rst_n    = 1'b0;
         start    = 1'b1;
         lownoise = 1'b1;
+        cal      = 1'b0;
         repeat (RESET_EDGES) next_cycle();
 
         // Input at the centre of code 341
@@ -85,9 +91,21 @@ module logic_reset;
         start = 1'b1;
         next_cycle();
         start = 1'b0;
-        repeat (CHECKED_CYCLES - 37) next_cycle();
+        repeat (CONVERT_CYCLES - 37) next_cycle();
+
+        cal = 1'b1;
+        next_cycle();
+        cal = 1'b0;
+        repeat (CAL_CYCLES - 1) next_cycle();
+
+        lownoise = 1'b0;
+        start    = 1'b1;
+        next_cycle();
+        start = 1'b0;
+        repeat (LAST_CYCLES - 1) next_cycle();
 
         $display("conversions = %0d", conversions);
+        $display("calibrations = %0d", calibrations);
         $display("output_bits = %0d", bits_checked);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
@@ -112,5 +130,9 @@ module logic_reset;
         if (valid === 1'b1)
             conversions++;
     end
+
+    always @(negedge cal_busy)
+        if (checking)
+            calibrations++;
 
 endmodule

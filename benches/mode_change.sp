@@ -79,6 +79,10 @@ vmode    mode_drive   0  pwl(0 0
 +                           15457.75n  {vdd} 15458.25n  0)
 rmode    mode_drive   lownoise  200
 
+* No calibration: the logic holds both trim codes at 0x80 from reset.
+vcal     cal_drive    0  0
+rcal     cal_drive    cal  200
+
 * ------------------------------------------------------------------------
 * Input onto small top plates, 500 ohm per side
 * ------------------------------------------------------------------------
@@ -134,6 +138,7 @@ xlogic clk rst_n start lownoise decision sample park comp_en lownoise_reg
 + up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0
 + dn_n8 dn_n7 dn_n6 dn_n5 dn_n4 dn_n3 dn_n2 dn_n1 dn_n0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++ cal cal_busy trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + vdd vss sar_ctrl_cosim
 
 * ------------------------------------------------------------------------

@@ -15,21 +15,22 @@ module model_bench;
     logic       start = 1'b0;
     logic       lownoise = 1'b0;
     logic       decision;
-    logic       sample, park, comp_en, lownoise_reg, valid;
+    logic       sample, park, comp_en, lownoise_reg, valid, cal_busy;
     logic [8:0] up_p, dn_p, up_n, dn_n;
     logic [9:0] data;
+    logic [7:0] trim;
     real        vinp, vinn;
     real        half_period_ns = FAST_PERIOD_NS / 2.0;
 
     sar_ctrl ctrl (
-        .clk, .rst_n, .start, .lownoise, .decision,
+        .clk, .rst_n, .start, .lownoise, .decision, .cal(1'b0),
         .sample, .park, .comp_en, .lownoise_reg,
-        .up_p, .dn_p, .up_n, .dn_n, .data, .valid
+        .up_p, .dn_p, .up_n, .dn_n, .data, .valid, .cal_busy, .trim
     );
 
     nyala_sar_model adc (
-        .vinp, .vinn, .clk, .sample, .comp_en, .lownoise(lownoise_reg),
-        .up_p, .dn_p, .up_n, .dn_n, .decision
+        .vinp, .vinn, .clk, .sample, .park, .comp_en, .lownoise(lownoise_reg),
+        .up_p, .dn_p, .up_n, .dn_n, .trim, .decision
     );
 
     // --------------------------------------------------------------------

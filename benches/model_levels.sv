@@ -12,9 +12,9 @@ module model_levels;
     real        zero = 0.0;
 
     nyala_sar_model adc (
-        .vinp(zero), .vinn(zero), .clk(1'b1), .sample(1'b0), .comp_en(1'b0),
+        .vinp(zero), .vinn(zero), .clk(1'b1), .sample(1'b0), .park(1'b1), .comp_en(1'b0),
         .lownoise(low), .up_p(idle), .dn_p(idle), .up_n(idle), .dn_n(idle),
-        .decision
+        .trim(8'h80), .decision
     );
 
     // +instances=N +params=PREFIX reads PREFIX_0.txt to PREFIX_<N-1>.txt

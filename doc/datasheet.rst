@@ -40,9 +40,17 @@ rst_n           in         synchronous reset, active low
 start           in         starts a conversion at the next rising edge while
                            idle, back to back while held high
 lownoise        in         mode, registered at the first cycle of a conversion
+cal             in         offset calibration request, a level, taken where a
+                           conversion could begin, ahead of start
+cal_busy        out        high until both trim codes are stored; start is
+                           ignored meanwhile
 data[9:0]       out        offset binary, 512 at zero differential input
 valid           out        high for the one cycle in which data is new
 ==============  =========  ====================================================
+
+sar_ctrl also drives trim[7:0], the comparator's offset trim code of the
+mode in use, from registers. The comparator's trim is not yet in the
+macro (section 9), so a calibration stores codes that act on nothing.
 
 3 Timing diagram
 ================
@@ -96,6 +104,63 @@ of them, at any corner. In reset and idle the bottom plates rest at vcm,
 and a park switch holds each top plate at vcm until track begins, so the
 sampling switch never turns on against a top plate that has drifted.
 
+4.1 Offset calibration
+----------------------
+
+A calibration finds one 8-bit sign-magnitude trim code for each mode:
+trim[7] high raises the comparator's trip point by the weight of the
+magnitude trim[6:0], and trim[7] low lowers it. Both codes reset to
+8'h80, which adds nothing. sar_ctrl keeps the code of the mode in
+lownoise_reg on trim and the other in a second register, and the two are
+exchanged at the edge that changes the mode.
+
+A high level on cal is taken at the next edge where a conversion could
+begin (while idle, or at the end of cycle 15), ahead of start. cal should
+be dropped once cal_busy is seen high, because a request still high when
+cal_busy falls starts another calibration. While cal_busy is high, start
+is ignored, valid and sample stay low, park stays high, so both top
+plates are held at vcm, and every group of the array rests at vcm. Fast
+mode is searched first at 32 MHz, then low-noise mode at 8 MHz. The
+system clock must follow lownoise_reg, as for conversions. The logic
+counts cycles, so a clock changed at another time leaves the decisions at
+whatever clock runs. Each mode takes 126 cycles in the steps below, and
+each step ends with the majority of its 9 decisions. cal_busy is high for
+252 cycles in all (19.7 us).
+
+=========  ==========  =================  ==========================================
+Step       Cycles      trim               Action
+=========  ==========  =================  ==========================================
+0 to 3     0 to 35     8'h80              top plates parked, comparator in reset
+4          36 to 44    8'h80              the majority gives the sign
+5 to 11    45 to 107   bit 6 to 0 set     the bit is kept when the majority equals
+                       on trial           the sign
+12         108 to 116  found magnitude m  9 decisions at m
+13         117 to 125  m + 1              9 more; m + 1 is kept when the ones of
+                                          all 18 exceed 9 and the sign is high, or
+                                          fall short of 10 and the sign is low
+=========  ==========  =================  ==========================================
+
+A magnitude of 127 is kept as it is, and step 13 still runs, so each
+mode takes the same time. The timing of one mode's search is shown below.
+
+.. code-block:: text
+
+   cycle     0 .. 35        36 .. 44    45 .. 107       108 .. 125    126
+   cal_busy  /^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^ ..
+   park      ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^ ..
+   comp_en   ______________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^ ..
+   trim      80             80          trial codes     m, m + 1      next mode
+   decides                  sign        bits 6 .. 0     m or m + 1
+
+A reset during a calibration abandons it: both codes return to 8'h80,
+cal_busy and lownoise_reg go low and data reads zero. A change of the
+lownoise input during a calibration is ignored and is registered by the
+next conversion. data reads zero after a calibration until the next
+valid, because its register counts the search's steps and decisions.
+
+4.2 Codes
+---------
+
 A decision of 1 moves the p side down and the n side up. The code is
 offset binary. The top-plate parasitic shrinks the DAC's span against the
 sampled input, so the input range is smaller than the 1.6 V full scale and
@@ -121,8 +186,8 @@ Resolution                                                       10 bit
 Conversion rate, fast mode                                       2 MS/s
 Conversion rate, low-noise mode                                  500 kS/s
 Input range, differential                    at least 1.55 V     1.5505 V    fast     extracted
-Conversion error after end-point correction  at most 1 LSB       0.597 LSB   fast     extracted
-Conversion error through a mode change       at most 1 LSB       0.021 LSB   typical  extracted
+Conversion error after end-point correction  at most 1 LSB       0.598 LSB   fast     extracted
+Conversion error through a mode change       at most 1 LSB       0.022 LSB   typical  extracted
 Supply current, fast mode, analog macro      at most 300 uA      20.8 uA     typical  extracted
 Comparator noise, low-noise mode (estimate)  at most 250 uV      179 uV rms  fast     extracted
 Comparator noise, fast mode (estimate)       at most 450 uV      310 uV rms  fast     extracted
@@ -148,8 +213,11 @@ CDF fit V50 against the offset given         within 5% of width  0.2%        all
 Logic bench failures                         0                   0           none     logic
 Unknown outputs after reset                  0                   0           none     logic
 Route violations                             0                   0           none     logic
-Setup slack, slow and fast, 5% derate        at least 0          1.109 ns    slow     logic
-Hold slack, slow and fast, 5% derate         at least 0          0.134 ns    fast     logic
+Setup slack, slow and fast, 5% derate        at least 0          0.587 ns    slow     logic
+Hold slack, slow and fast, 5% derate         at least 0          0.115 ns    fast     logic
+Logic current at 32 MHz, simulated activity  at most 45 uA       37.9 uA     typical  logic
+Logic die                                    at most 16,000 um2  14,666 um2  none     logic
+Logic registers, with both trim codes        at most 60          55          none     logic
 ===========================================  ==================  ==========  =======  =========
 
 The comparator noise is an estimate from .noise. ngspice has no periodic
@@ -207,20 +275,33 @@ exactly 10 evaluations per conversion and changes only while clk is high,
 and that up and dn are never both high on a group. It applies start pulses
 of 1 to 3 cycles after gaps of 1 to 9 cycles, resets in cycles 2, 6, 9, 13
 and 15, and six mode and clock changes in cycle 15 and four while idle, in
-both directions. The reset test starts sar_ctrl from unknown inputs and
-state and counts every unknown output bit for 64 cycles after reset.
+both directions. It calibrates 28 times, around model comparators with
+ideal trim weights whose offsets span the trim range in both signs and
+modes (near zero, near the ends of the range and beyond them), six of
+them with noise. A model of the search, fed the comparator's decisions,
+gives the expected trim in every cycle, and with noise off the stored
+codes must also equal those computed from the offsets and the weights.
+It checks at least 32 parked cycles with every group at vcm before each
+search, 90 evaluations per mode and at most 1024 cycles of cal_busy, and
+it covers cal raised during a conversion, cal with start, cal held high,
+a lownoise change and clock changes during a calibration, resets at five
+points of it, and conversions right after it with the offset cancelled.
+The reset test starts sar_ctrl from unknown inputs and state and counts
+every unknown output bit after reset, over four conversions and one
+calibration.
 
 5.2 Runs
 --------
 
 Every value in sections 5 and 6 comes from one run of ``.ci/run`` on a
-clean clone of revision 55dfb7b, whose circuits, benches and
+clean clone of revision 74801d0, whose circuits, benches and
 configurations this revision holds unchanged. It runs
 ``signoff run`` on each configuration in signoff/: the converter
 (nyala_sar) and each drawn cell. Its wall time is recorded in the README.
 The offset sigma is taken over 30 seeded mismatch samples at each corner.
-The plots in this datasheet are drawn by ``make plots`` from the output of
-that run. The block notes list the development runs behind each design
+The plots in this datasheet were drawn by ``make plots`` from the output
+of the run of revision 55dfb7b, whose conversion errors differ from this
+run's by at most 0.0012 LSB. The block notes list the development runs behind each design
 choice.
 
 5.3 Input range
@@ -246,22 +327,45 @@ fast       1.5505 V    -3.10%      0.99830
 The supply current of each part in fast mode at the typical corner is
 listed below. The analog macro's figure is the mean current from vdd over
 eight conversions on transistors, references and logic excluded. The
-logic's figure comes from the flow's power report of the routed sar_ctrl
-at 32 MHz and the typical Liberty corner (1.2 V, 25 C), with conversions
-back to back.
+logic's figure comes from OpenSTA's power report of the routed sar_ctrl at
+the typical Liberty corner (1.2 V, 25 C), with the switching activity of a
+gate-level simulation of the routed netlist over 20 back-to-back fast
+conversions at 32 MHz, read as a VCD. Both come from the clean-clone CI
+run of the commit that this datasheet describes.
 
-=================  =======  =========
-Part               Current  Source
-=================  =======  =========
-Analog macro, vdd  20.8 uA  extracted
-Logic, vdd         142 uA   logic
-Total              163 uA   both
-=================  =======  =========
+======================  =======  ===================================================
+Part                    Current  Source
+======================  =======  ===================================================
+Analog macro, vdd       20.8 uA  extracted, convert_fast
+Logic, vdd              37.9 uA  logic, routed netlist with simulated activity
+Total                   58.7 uA
+======================  =======  ===================================================
 
-Most of the logic's current is the clock: the 66 registers' clock pins and
-the clock tree take about 160 of its 169 uW. In the analog macro, the
-comparator's tail current also flows through the precharge devices while
-they hold the integration nodes before the release.
+The register tables decide the logic's figure. The kit's tables for its
+register (sg13g2_dfrbpq_1) hold state-dependent internal-power groups and
+one unconditioned default group, which OpenSTA adds on top. An ngspice run
+of that register on the kit's own transistor netlist at 1.2 V and 27 C,
+clocked at 32 MHz with D held, gives the clock energy per cycle compared
+below, and the flow counts the copy of the tables without the default
+group only when the run supports it (within 25%). The row's figure is the
+copy's, and the stock tables give 49.6 uA.
+
+==========================  ========  ==============  ==============
+Register clock energy       ngspice   stock tables    copy
+==========================  ========  ==============  ==============
+D held low                  19.2 fJ   52.5 fJ         21.1 fJ
+D held high                 19.4 fJ   63.1 fJ         31.8 fJ
+==========================  ========  ==============  ==============
+
+In low-noise mode at 8 MHz the logic draws 9.4 uA (12.3 uA by the stock
+tables), from a simulation of 10 low-noise conversions.
+
+The energy per conversion in fast mode is 36.6 pJ: 25.0 uW from the
+analog macro, 45.5 uW from the logic and 2.64 uW drawn from vrefp (the
+charge that vrefn takes back is not credited), at 2 MS/s. With the
+model's fast-mode ENOB of 9.66 bit at typical (model_spectrum, -0.5 dBFS
+sine), the Walden figure of merit P / (2^ENOB fs) is 45 fJ per conversion
+step.
 
 The references must deliver the mean currents below in fast mode (2 MS/s),
 averaged over the eight conversions of the conversion row at the typical
@@ -328,10 +432,17 @@ and holds each decision in a NOR latch.
 7.4 Conversion logic
 --------------------
 
-sar_ctrl holds the cycle counter, the SAR register, the output register and
-the up and dn bits of both arrays. It is placed and routed by the PDK's
-stock OpenROAD flow (flow/) with slow and fast Liberty corners and a 5%
-derate: 425 cells, 66 of them registers, on a 156.8 x 156.8 um die. comp_en
+sar_ctrl holds the cycle counter, one up and one down register for each
+group (dn_p equals up_n and up_p equals dn_n, so each register drives two
+ports), the last decision, the output register, the mode, cal_busy and the
+two trim codes, 55 registers in all. The SAR result is read from the
+down registers. Five of the kit's latch-based clock gates (sg13g2_lgcp_1)
+gate the three banks of DAC registers, the output register and the mode
+and code bank, so each bank is clocked only in the cycles where it can
+change, and every output is still a register output. It is placed and
+routed by the PDK's stock OpenROAD flow (flow/) with slow and fast Liberty
+corners and a 5% derate, on a die of 14,666 um2 with a narrow power ring
+of its own. comp_en
 is constrained as a half-cycle path to the falling edge, and the up and dn
 bits must arrive 13 ns before the falling edge so the DAC settles. The
 loads on its outputs are the gate areas that each drives in the analog
@@ -411,7 +522,12 @@ The following items are open.
   passives at bcs (1.5496 V at ff, 1.08 V, 85 C and 1.5498 V at ss,
   1.08 V, -20 C), where the full conversion was not run.
 - The logic block has no metal fill, and its KLayout DRC is not run in CI.
-- The offset calibration that the specification announces is not built.
+- The offset calibration is built in the logic and the model, but the
+  comparator's trim is not in the macro: the drawn trim's 254 unit
+  capacitors each extract as a device of their own, which slows every
+  bench that simulates the comparator about ninefold. The trim rows, the
+  model's calibration residual and the two transistor searches wait for
+  it (signoff/pending).
 
 10 Documents
 ============

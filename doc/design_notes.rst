@@ -484,3 +484,36 @@ tests failed once the array schematic held the ring. It now skips a
 cap_cmim whose two plates are one net, reads each group's wiring to the
 top plate from the extracted netlist, and still fails on a unit on an
 unknown net or a garbled line.
+
+7 Offset calibration
+====================
+
+7.1 Trim units extracted one by one
+-----------------------------------
+
+The first drawn trim put two banks of NMOS gate capacitors (0.15/0.23 um) on the
+integration nodes, 127 units to a bank, binary by unit count so the
+weights stay exact multiples. Magic extracts each unit as a device of its
+own, so the extracted comparator held 441 devices against 41, and a run
+of comparator_noise at typical took over 7 minutes of one core against
+47 s (a development run with the drawn trim, stopped there). Every bench
+that simulates the comparator would slow down alike, and the converter's
+benches by about half, which CI cannot hold. The trim is kept out of the
+macro until each bank bit is drawn as one device, with its weight checked
+again by the trim-weight bench, because a wider device's edges no longer
+scale with its width. signoff/pending lists it.
+
+7.2 A calibration search slower than planned
+--------------------------------------------
+
+The transistor search of the real sar_ctrl around the switches, the
+comparator with the drawn trim and the latch ran for more than 24 minutes
+of one core at the slow corner, at reltol 1e-5 and 0.24 ns steps, and was
+stopped. With a comparator without the trim's units the same deck took
+about 6 minutes at typical. The plan's 30 s a search assumed neither the
+tighter tolerance nor the trim's units. The search needs no tighter
+tolerance than the conversions, because the residual is found afterwards
+by bisection at the stored codes, so the deck, which waits with the trim
+outside this revision, was set to the sign-off's reltol of 1e-4 and
+0.49 ns steps. Its time with the trim drawn as one device a bit has not
+been run.

@@ -305,9 +305,10 @@ The converter signed off with the comparator drawn was run again on a
 clean clone and read as netlists, extracted netlist and bench records, and
 the plan for drawing the other leaves, the offset calibration and the
 logic's power was read by a reviewer who had no part in it. L13 and L14
-were run on the schematic with the comparator extracted. The cases below
-are those of the drawn macro; L15 and S1 to S5 belong to the calibration
-and the logic's power and are not built yet.
+were run on the schematic with the comparator extracted. L15 and S2 to S5
+are built in the logic, its flow and the model. S1 and the rows of S3 and
+S5 that need the comparator's trim wait for the trim in the macro, which
+signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -359,3 +360,59 @@ and the logic's power and are not built yet.
      - The DNL computed from the extracted array (units, their wiring to
        the top plate and the routing, no mismatch) governs.
      - model_linearity (own row dnl_nominal, at most 0.1 LSB)
+   * - L15
+     - The flow's 141 uA for the logic rested on default switching
+       activity and on register tables whose unconditioned default
+       group OpenSTA adds on top (54 fJ per register and clock against
+       22 fJ), and 18 of the 66 registers were copies.
+     - serious (power)
+     - One register per distinct DAC bit, the result taken from the DAC
+       bits, the kit's latch clock gate on the DAC, data, mode and code
+       banks, and a clock tree and core sized to the cells. The current
+       comes from the routed netlist's simulated activity, and the
+       tables are those that an ngspice run of the kit register supports
+       (notes on the flow, section on power).
+     - logic_flow (own rows logic_current, at most 45 uA, logic_die_area
+       and logic_registers)
+   * - S1
+     - One trim element's step spreads about three times over mode and
+       corner, and the smallest cap_cmim gives 2.8 to 5.3 mV a step.
+     - serious
+     - A sign-magnitude trim of two banks of NMOS gate capacitors on the
+       integration nodes, binary by unit count, each bank's units driven
+       by a gate, so every node is driven in both modes. Drawn and run,
+       but not yet in the macro (signoff/pending, comparator_trim).
+     - trim-weight bisection in each mode at every corner (pending)
+   * - S2
+     - Two 8-bit codes and the calibration state take the logic past its
+       register and die budgets.
+     - serious
+     - 55 registers with both codes (the data register counts the
+       search's steps and decisions), five clock gates, the code banks
+       gated.
+     - logic_flow (own rows logic_registers, logic_die_area,
+       logic_current)
+   * - S3
+     - A sign-only search truncates to a full step, and one decision per
+       bit lets noise decide the code.
+     - serious
+     - Each decision is the majority of 9, and the search ends with a
+       choice between the found magnitude and the next, from the ones
+       counted over 9 decisions at each.
+     - logic_bench (codes against the search's model and against the
+       weights and offsets); model calibration rows (pending)
+   * - S4
+     - A transistor search at every corner and sample takes CI past 30
+       minutes.
+     - serious
+     - The calibration's records run in the model; on transistors, the
+       trim weights by bisection and two seeded searches.
+     - CI wall time in README
+   * - S5
+     - A calibration right after a conversion starts with the top plates
+       far from vcm, and only the park switch pulls them back.
+     - serious
+     - sar_ctrl waits 36 cycles parked, with every group at vcm, before
+       each mode's search.
+     - logic_bench (at least 32 parked cycles before each search); the
+       transistor search at slow after a full-scale conversion (pending)

@@ -24,8 +24,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # decision leaves the latch through an inverter of 1 um and 0.5 um.
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports decision]
 
-# Registers of the user's logic on clk, a third of the period each way
-set user_inputs [get_ports {rst_n start lownoise}]
+# Registers of the user's logic on clk, a third of the period each way.
+# The calibration ports (cal, cal_busy, trim) are taken where sar_ctrl has
+# them. check_setup finds any port left unconstrained.
+set user_inputs [get_ports -quiet {rst_n start lownoise cal}]
 set_input_delay -clock clk -max 10.0 $user_inputs
 set_input_delay -clock clk -min 0.5  $user_inputs
 
@@ -59,14 +61,17 @@ set switch_controls [get_ports {sample park}]
 set_output_delay -clock clk -clock_fall -max 3.0 $switch_controls
 set_output_delay -clock clk -min 0.0 -add_delay $switch_controls
 
-# The comparator's mode settles over the three tracking cycles.
-set_output_delay -clock clk -max 10.0 [get_ports lownoise_reg]
-set_output_delay -clock clk -min 0.0  [get_ports lownoise_reg]
+# The comparator's mode settles over the three tracking cycles. Its trim
+# code follows the mode and settles with it. The pattern is trim* because
+# OpenSTA stops on trim[*] where no such bus exists.
+set comparator_controls [get_ports -quiet {lownoise_reg trim*}]
+set_output_delay -clock clk -max 10.0 $comparator_controls
+set_output_delay -clock clk -min 0.0  $comparator_controls
 
 # -------------------------------------------------------------------------
 # Outputs to the user
 # -------------------------------------------------------------------------
-set user_outputs [get_ports {data[*] valid}]
+set user_outputs [get_ports -quiet {data[*] valid cal_busy}]
 set_output_delay -clock clk -max 10.0 $user_outputs
 set_output_delay -clock clk -min 0.0  $user_outputs
 

@@ -28,23 +28,8 @@ puts "check_setup end"
 # -------------------------------------------------------------------------
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
+puts "limits begin"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "limits end"
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
-
-# -------------------------------------------------------------------------
-# Power
-# -------------------------------------------------------------------------
-# Conversions run back to back in fast mode. Over one conversion the 66
-# registers make about 87 transitions in 16 cycles, 0.08 per register and
-# cycle. That is set on every pin other than clocks and inputs, because
-# OpenSTA propagates no activity around the cycle counter's own loop.
-# start and rst_n stay high, lownoise low, and decision is a fresh bit in
-# 10 of 16 cycles (0.31 transitions per cycle).
-if {$corner eq "typical"} {
-    set_power_activity -global -activity 0.08 -duty 0.5
-    set_power_activity -input_ports [get_ports {start rst_n}] -activity 0.0  -duty 1.0
-    set_power_activity -input_ports [get_ports lownoise]      -activity 0.0  -duty 0.0
-    set_power_activity -input_ports [get_ports decision]      -activity 0.31 -duty 0.5
-    report_power -digits 4
-}

@@ -7,7 +7,9 @@ Both run rtl/sar_ctrl.sv around nyala_sar_model with the ideal array: the
 units of sar_cdac from $SIGNOFF_NETLIST and, when it is extracted, each
 group's wiring to the top plate, with no mismatch, parasitic, pedestal,
 offset or noise, so every code sits at its centre, off only by the
-wiring's small nominal INL.
+wiring's small nominal INL. The comparator trim is ideal and binary, with
+a step of TRIM_STEP_V in each mode. logic_bench sets its own comparator
+offsets for the calibrations it runs.
 """
 
 import os
@@ -22,12 +24,16 @@ from nyala_sar import model
 SEED = 1
 SHOWN_LINES = 20
 
+# Ideal trim step per mode (V), the zero step of sign 0 included
+TRIM_STEP_V = {"fast": 0.2e-3, "low_noise": 0.1e-3}
+
 # Top, bench source, figures printed, and the summary lines the run must end with
 TESTS = {
     "bench": ("logic_bench", "benches/logic_bench.sv",
-              ("failures", "checks"), ("conversions", "failures", "checks")),
+              ("failures", "checks"), ("conversions", "calibrations", "failures", "checks")),
     "reset": ("logic_reset", "benches/logic_reset.sv",
-              ("unknown_outputs", "output_bits"), ("conversions", "output_bits", "unknown_outputs")),
+              ("unknown_outputs", "output_bits"),
+              ("conversions", "calibrations", "output_bits", "unknown_outputs")),
 }
 
 SUMMARY = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
@@ -73,11 +79,18 @@ def findings(text):
 # Runs
 # ------------------------------------------------------------------------
 
+def ideal_trim(step_v):
+    """Return the weights of a binary trim with this step, as write_params takes them."""
+    weights = [step_v * 2 ** position for position in range(model.TRIM_BITS)]
+    return {"raise": weights, "lower": list(weights), "zero": step_v}
+
+
 def write_ideal_params(folder, netlist, references):
     array = model.read_array(netlist)
     units = model.draw_units(array, 0.0, np.random.default_rng(SEED))
     path = os.path.join(folder, "logic_params.txt")
-    model.write_params(path, units, units, references)
+    trim = {mode: ideal_trim(step_v) for mode, step_v in TRIM_STEP_V.items()}
+    model.write_params(path, units, units, references, trim=trim)
     return path
 
 
@@ -116,6 +129,8 @@ def run(kind, folder, netlist, references):
     # A run that checked nothing, or never reached valid, is no pass
     if figures["conversions"] < 1:
         raise LogicError(f"{kind}: no conversion finished")
+    if figures["calibrations"] < 1:
+        raise LogicError(f"{kind}: no calibration finished")
     if kind == "bench" and figures["checks"] < 1:
         raise LogicError("bench: no check was made")
     if kind == "reset" and figures["output_bits"] < 1:
@@ -139,7 +154,7 @@ def main(argv):
         print(f"logic: {line}")
     if len(found) > SHOWN_LINES:
         print(f"logic: {len(found) - SHOWN_LINES} more in {os.path.join(folder, top + '.log')}")
-    print(f"logic: {figures['conversions']} conversions")
+    print(f"logic: {figures['conversions']} conversions, {figures['calibrations']} calibrations")
     for name in printed:
         print(f"{name} = {figures[name]}")
 

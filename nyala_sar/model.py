@@ -204,11 +204,32 @@ def top_plate_parasitic(units, top_step, swing):
 # Parameter files
 # ------------------------------------------------------------------------
 
+# Trim magnitude bits of the comparator, trim[6:0]
+TRIM_BITS = 7
+TRIM_MODES = ("fast", "low_noise")
+
+
 def write_params(path, units_p, units_n, references, c_par_p=0.0, c_par_n=0.0,
                  pedestal_p=0.0, pedestal_n=0.0, pedestal_slope_p=0.0, pedestal_slope_n=0.0,
                  offset_fast=0.0, offset_low_noise=0.0,
-                 noise_fast=0.0, noise_low_noise=0.0, noise_on=False, seed=1):
+                 noise_fast=0.0, noise_low_noise=0.0, noise_on=False, seed=1, trim=None):
+    """Write a parameter file of nyala_sar_model.
+
+    trim, if given, holds for "fast" and "low_noise" a dict of the trim
+    weights (V): "raise" and "lower", seven each from bit 0, the trip's rise
+    under sign 1 and its fall under sign 0 for each magnitude bit set, and
+    "zero", its fall at magnitude 0 under sign 0, and optionally
+    "compress_raise" and "compress_lower" (1/V), each sign's compression
+    beta of its summed weights x to x / (1 + beta x). Without them the trim
+    has no effect.
+    """
     vrefp, vrefn, vcm = references
+    if trim is not None:
+        if sorted(trim) != sorted(TRIM_MODES):
+            raise ModelError(f"trim weights for {', '.join(sorted(trim))}, expected fast and low_noise")
+        for mode, weights in trim.items():
+            if len(weights["raise"]) != TRIM_BITS or len(weights["lower"]) != TRIM_BITS:
+                raise ModelError(f"{mode} trim needs {TRIM_BITS} raise and {TRIM_BITS} lower weights")
     with open(path, "w") as out:
         for key, value in (("vrefp", vrefp), ("vrefn", vrefn), ("vcm", vcm),
                            ("c_par_p", c_par_p), ("c_par_n", c_par_n),
@@ -222,6 +243,13 @@ def write_params(path, units_p, units_n, references, c_par_p=0.0, c_par_n=0.0,
         for side, units in (("p", units_p), ("n", units_n)):
             for group, value in units:
                 out.write(f"unit {side} {group} {value:.12g}\n")
+        for mode in TRIM_MODES if trim is not None else ():
+            for kind in ("raise", "lower"):
+                for position, value in enumerate(trim[mode][kind]):
+                    out.write(f"trim_{kind}_{mode} {position} {value:.12g}\n")
+            out.write(f"trim_zero_{mode} {trim[mode]['zero']:.12g}\n")
+            for kind in ("raise", "lower"):
+                out.write(f"trim_compress_{kind}_{mode} {trim[mode].get('compress_' + kind, 0.0):.12g}\n")
 
 
 def references_from_env():

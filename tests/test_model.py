@@ -182,6 +182,33 @@ def test_offset_moves_the_trip_point_its_own_way(tmp_path):
     assert list(model.convert(str(tmp_path), str(tmp_path / "offset.txt"), inputs, [False, False])) == [511, 512]
 
 
+def _trim(step_v):
+    weights = [step_v * 2 ** k for k in range(model.TRIM_BITS)]
+    return {"raise": weights, "lower": weights, "zero": step_v}
+
+
+def test_trim_at_its_zero_code_moves_no_level(tmp_path):
+    _params(tmp_path / "plain_0.txt", offset_fast=0.3e-3)
+    _params(tmp_path / "trimmed_0.txt", offset_fast=0.3e-3,
+            trim={"fast": _trim(0.2e-3), "low_noise": _trim(0.1e-3)})
+    plain = model.transition_levels(str(tmp_path), str(tmp_path / "plain"), 1)
+    trimmed = model.transition_levels(str(tmp_path), str(tmp_path / "trimmed"), 1)
+    assert np.array_equal(plain, trimmed)
+
+
+def test_trim_weights_of_one_mode_only_fail(tmp_path):
+    with pytest.raises(model.ModelError):
+        _params(tmp_path / "fast_only.txt", trim={"fast": _trim(0.2e-3)})
+
+
+def test_trim_bit_out_of_range_fails(tmp_path):
+    _params(tmp_path / "bad_0.txt")
+    with open(tmp_path / "bad_0.txt", "a") as out:
+        out.write("trim_raise_fast 7 1e-3\n")
+    with pytest.raises(model.ModelError):
+        model.transition_levels(str(tmp_path), str(tmp_path / "bad"), 1)
+
+
 def test_short_parameter_file_fails(tmp_path):
     _params(tmp_path / "full.txt")
     lines = (tmp_path / "full.txt").read_text().splitlines()

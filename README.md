@@ -15,7 +15,11 @@ integration capacitance is raised and its tail current lowered, so the
 first stage integrates for longer and its input-referred noise falls. Its
 input pair is cascoded, and the integration starts about 2 ns after the
 tail turns on, so the comparator's trip does not follow the DAC's state.
-The conversion control is a synchronous SystemVerilog state machine.
+The conversion control is a synchronous SystemVerilog state machine with
+clock-gated register banks. It also runs the comparator's offset
+calibration (cal, cal_busy and one trim code per mode), but the
+comparator's trim is not yet in the macro, so the codes act on nothing
+yet; signoff/pending lists the trim and its rows.
 
 ```
  vinp ─[Rsrc]─┬─ sar_bootstrap ──┬── top_p ──────────────┐
@@ -32,8 +36,8 @@ The conversion control is a synchronous SystemVerilog state machine.
 ## Results
 
 The figures below come from the sign-off run made by `.ci/run` on a clean
-clone of revision 55dfb7b (`signoff run` on each configuration in
-signoff/), whose circuits, benches and configurations are unchanged since.
+clone of revision 74801d0 (`signoff run` on each configuration in
+signoff/).
 Every analog leaf cell is drawn in Magic: sar_bootstrap, sar_comp_latch, sar_comparator and
 sar_cdac (one DAC side with its drivers, placed twice). Every bench
 simulates their extracted netlists (capacitance only), and only the wiring
@@ -49,9 +53,9 @@ parentheses.
 
 | Figure | Specification | Value | Corner | Source |
 |---|---|---|---|---|
-| conversion error after end-point correction, fast mode | at most 1 LSB | 0.107 LSB | typical | extracted |
-| conversion error after end-point correction, fast mode | at most 1 LSB | 0.597 LSB (0.107 typical, 0.426 slow) | fast | extracted |
-| supply current, fast mode, references excluded | at most 300 uA | 20.8 uA analog macro, 142 uA logic, 163 uA in all | typical | extracted; logic from the flow's power report |
+| conversion error after end-point correction, fast mode | at most 1 LSB | 0.108 LSB | typical | extracted |
+| conversion error after end-point correction, fast mode | at most 1 LSB | 0.598 LSB (0.108 typical, 0.426 slow) | fast | extracted |
+| supply current, fast mode, references excluded | at most 300 uA | 20.8 uA analog macro, 37.9 uA logic, 58.7 uA in all | typical | extracted; logic from the routed netlist's simulated activity |
 | comparator noise, low-noise mode (estimate from .noise, total from 1 kHz) | at most 250 uV rms | 179 uV (159 typical, 145 slow) | fast | extracted |
 | comparator noise, fast mode (estimate from .noise, total from 1 kHz) | at most 450 uV rms | 310 uV (288 typical, 276 slow) | fast | extracted |
 | comparator offset sigma, 30 samples | at most 5 mV | 2.79 mV (2.33 typical, 2.20 slow) | fast | extracted |
@@ -62,14 +66,14 @@ parentheses.
 | logic bench failures | 0 | 0 | none | logic |
 | unknown outputs after reset | 0 | 0 | none | logic |
 | route violations of sar_ctrl | 0 | 0 | none | logic |
-| setup and hold slack, slow and fast, 5% derate | at least 0 | 1.109 ns setup (slow), 0.134 ns hold (fast) | | logic |
+| setup and hold slack, slow and fast, 5% derate | at least 0 | 0.587 ns setup (slow), 0.115 ns hold (fast) | | logic |
 
 The project adds rows of its own for failures that no row of the
 specification reaches.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| conversion error through a fast, low-noise, fast mode change | at most 1 LSB | 0.021 LSB | typical | extracted |
+| conversion error through a fast, low-noise, fast mode change | at most 1 LSB | 0.022 LSB | typical | extracted |
 | DAC error 13 ns after the 256-unit step | at most 0.1 LSB | 0.049 LSB | slow | extracted |
 | sampling switch gate-source voltage | at most 1.65 V | 1.335 V | fast | extracted |
 | sampling switch gate-drain voltage, back to back, after reset and after idle | at most 1.65 V | 1.482 V | fast | extracted |
@@ -84,6 +88,9 @@ specification reaches.
 | CDF fit of the model's decisions: width against the noise given | within 5% | 0.4% fast mode, 0.7% low-noise mode | all | model |
 | CDF fit of the model's decisions: V50 against the offset given | within 5% of the width | 0.03% fast mode, 0.2% low-noise mode | all | model |
 | layout of every drawn cell: LU.b and wide-metal spacing, own script | 0 | 0 and 0 | | layout, `make rules` in CI |
+| logic current at 32 MHz, back-to-back fast conversions, simulated activity | at most 45 uA | 37.9 uA (49.6 uA on the stock register tables) | typical | logic |
+| die of the routed logic | at most 16,000 um2 | 14,666 um2 | | logic |
+| registers of the routed logic, with both trim codes | at most 60 | 55 | | logic |
 
 Each drawn cell also has a configuration of its own, which holds the kit's
 DRC, LVS and one row on that cell alone, extracted. Each ended SIGNOFF PASS.
@@ -101,13 +108,14 @@ DAC's own step over the sampling gain, so the converter's gain error is
 reached about 775 mV from mid-scale, and the end-point correction removes
 the gain error.
 
-Five planted faults, in six fault entries, are caught in CI: the switched
+Six planted faults, in seven fault entries, are caught in CI: the switched
 integration capacitor Clow drawn with half its side (the window ratio falls below 5), a missing
 via in the comparator's layout (LVS fails), one unit of group 3 drawn on
 group 2's bottom-plate line in the array's layout (LVS of sar_cdac fails,
 and the model's DNL of the extracted array rises past 0.5 LSB), the array
 generator typing every group one unit short (LVS of sar_cdac fails), and
-comp_en dropped one cycle early in sar_ctrl (the logic bench fails). The
+comp_en dropped one cycle early in sar_ctrl, and the calibration taking the
+trim's magnitude bits in reverse order (the logic bench fails in both). The
 corner crossings (ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at
 1.32 V and -20 C, and passives against transistors) ran with
 `make crossings`: every row held there except the input range, 1.5496 V at
@@ -116,8 +124,11 @@ bcs, which is listed in signoff/pending (Nyala-SAR corner crossings, in
 doc/).
 
 The analog macro's current excludes the logic, which runs in d_cosim, whose
-bridges draw nothing from vdd. The logic's current comes from the flow's
-power report of the routed sar_ctrl at 32 MHz. The datasheet
+bridges draw nothing from vdd. The logic's current comes from OpenSTA's
+power report of the routed sar_ctrl at 32 MHz with the switching activity
+of a gate-level simulation of back-to-back conversions, on the register
+tables that an ngspice run of the kit's register supports (49.6 uA on the
+stock tables). The datasheet
 (doc/datasheet.rst) gives the reference currents, the model's spectra and
 the plots.
 
@@ -159,9 +170,13 @@ installing make if it is missing. It fails unless each verdict is SIGNOFF
 PASS or SIGNOFF OPEN and both targets pass. The last run ended with
 nyala_sar SIGNOFF OPEN, open only on the two layout-rule rows that the tool
 cannot judge, and sar_bootstrap, sar_cdac, sar_comp_latch and
-sar_comparator SIGNOFF PASS. It took 1696 s (28 minutes) on 8 cores, in a
-clean clone of revision e1c44f6 with an empty HOME, and printed every
-figure equal to the run of 55dfb7b (1652 s) that the tables quote.
+sar_comparator SIGNOFF PASS. It ran in a clean clone of revision 74801d0
+with an empty HOME, and the tables quote it. It took 2270 s (38 minutes)
+on 8 cores, but two or three other simulations of a design study ran on
+the same cores throughout, so that time is no measure of CI alone: the
+circuits and benches of the converter were unchanged since the run of
+e1c44f6, which took 1696 s (28 minutes) alone, and the logic's flow now
+takes about 4 minutes of one bench.
 
 ## Tree
 
