@@ -28,14 +28,13 @@ near 2.6 mV; wide for gm/Id} -170 -370 0 1 0.2 0.2 {}
 T {as Min_p} 170 -370 0 0 0.2 0.2 {}
 T {long: low-noise current,
 T_int near 4 ns at tt} -90 -185 0 1 0.2 0.2 {}
-T {adds the fast-mode current,
-T_int near 1 ns at tt} 90 -185 0 0 0.2 0.2 {}
+T {adds the fast-mode current, W 0.7 um
+for the trim banks' load on di} 90 -185 0 0 0.2 0.2 {}
 
 T {Integration capacitance, p side} -1220 -580 0 0 0.25 0.25 {}
 T {In fast-mode reset Mequal shorts Clow, so low_p follows di_p within the rails.} -1220 -545 0 0 0.2 0.2 {}
-T {fixed part, 30 fF per
-side with the parasitics} -445 -330 0 0 0.2 0.2 {}
-T {added in low-noise mode} -665 -330 0 0 0.2 0.2 {}
+T {added in low-noise mode, side
+3.6 um for a noise ratio near 0.6} -665 -330 0 0 0.2 0.2 {}
 T {bottom-plate switch,
 full Vgs at any di level} -620 -175 0 0 0.2 0.2 {}
 T {minimum: equalises Clow in the
@@ -43,7 +42,6 @@ T {minimum: equalises Clow in the
 T {as Mequal_pa} -1040 -275 0 1 0.2 0.2 {}
 
 T {Integration capacitance, n side} 440 -580 0 0 0.25 0.25 {}
-T {as Cint_p} 475 -330 0 0 0.2 0.2 {}
 T {as Clow_p} 695 -330 0 0 0.2 0.2 {}
 T {as Mlow_p} 620 -175 0 1 0.2 0.2 {}
 T {as Mequal_pa} 1040 -395 0 0 0.2 0.2 {}
@@ -116,10 +114,6 @@ N 0 -80 40 -80 {lab=vss}
 N 40 -80 460 -80 {lab=vss}
 N 460 -80 640 -80 {lab=vss}
 N 640 -80 680 -80 {lab=vss}
-N -460 -460 -460 -410 {lab=di_p}
-N -460 -350 -460 -80 {lab=vss}
-N 460 -460 460 -410 {lab=di_n}
-N 460 -350 460 -80 {lab=vss}
 N -680 -460 -680 -410 {lab=di_p}
 N -680 -350 -680 -220 {lab=low_p}
 N -680 -220 -680 -190 {lab=low_p}
@@ -243,11 +237,9 @@ C {pfet.sym} 100 -540 0 0 {name=Mpre_n w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 C {nfet.sym} -140 -380 0 0 {name=Min_p w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {nfet.sym} 140 -380 0 1 {name=Min_n w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {nfet.sym} -60 -200 0 0 {name=Mtail_low w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {nfet.sym} 60 -200 0 1 {name=Mtail_fast w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/cap_cmim.sym} -460 -380 0 0 {name=Cint_p model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 460 -380 0 0 {name=Cint_n model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -680 -380 0 0 {name=Clow_p model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 680 -380 0 0 {name=Clow_n model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {nfet.sym} 60 -200 0 1 {name=Mtail_fast w=0.7u l=0.5u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+C {sg13g2_pr/cap_cmim.sym} -680 -380 0 0 {name=Clow_p model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 -380 0 0 {name=Clow_n model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {nfet.sym} -700 -160 0 0 {name=Mlow_p w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {nfet.sym} 700 -160 0 1 {name=Mlow_n w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {pfet.sym} 1400 -540 0 0 {name=Mgate_pa w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -370,3 +362,35 @@ C {devices/lab_pin.sym} 520 -900 2 0 {name=l152 lab=vss}
 C {devices/lab_pin.sym} 560 -960 2 0 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 440 -1010 0 0 {name=l154 lab=evalb}
 C {devices/lab_wire.sym} 600 -1010 0 0 {name=l155 lab=release_slow}
+T {Offset trim} 860 40 0 0 0.25 0.25 {}
+T {Two banks of gate capacitors, one on each integration node,
+under a sign-magnitude code (trim7 = 1 raises the trip)} 860 75 0 0 0.2 0.2 {}
+C {sar_comp_trim.sym} 1000 300 0 0 {name=xtrim}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l200 lab=trim7}
+C {devices/lab_pin.sym} 900 250 0 0 {name=l201 lab=trim6}
+C {devices/lab_pin.sym} 900 270 0 0 {name=l202 lab=trim5}
+C {devices/lab_pin.sym} 900 290 0 0 {name=l203 lab=trim4}
+C {devices/lab_pin.sym} 900 310 0 0 {name=l204 lab=trim3}
+C {devices/lab_pin.sym} 900 330 0 0 {name=l205 lab=trim2}
+C {devices/lab_pin.sym} 900 350 0 0 {name=l206 lab=trim1}
+C {devices/lab_pin.sym} 900 370 0 0 {name=l207 lab=trim0}
+C {devices/lab_pin.sym} 1100 250 2 0 {name=l208 lab=di_p}
+C {devices/lab_pin.sym} 1100 270 2 0 {name=l209 lab=di_n}
+C {devices/lab_pin.sym} 1000 190 3 0 {name=l210 lab=vdd}
+C {devices/lab_pin.sym} 1000 410 1 0 {name=l211 lab=vss}
+C {devices/ipin.sym} 760 230 0 0 {name=p10 lab=trim7}
+C {devices/ipin.sym} 760 250 0 0 {name=p11 lab=trim6}
+C {devices/ipin.sym} 760 270 0 0 {name=p12 lab=trim5}
+C {devices/ipin.sym} 760 290 0 0 {name=p13 lab=trim4}
+C {devices/ipin.sym} 760 310 0 0 {name=p14 lab=trim3}
+C {devices/ipin.sym} 760 330 0 0 {name=p15 lab=trim2}
+C {devices/ipin.sym} 760 350 0 0 {name=p16 lab=trim1}
+C {devices/ipin.sym} 760 370 0 0 {name=p17 lab=trim0}
+N 760 230 900 230 {lab=trim7}
+N 760 250 900 250 {lab=trim6}
+N 760 270 900 270 {lab=trim5}
+N 760 290 900 290 {lab=trim4}
+N 760 310 900 310 {lab=trim3}
+N 760 330 900 330 {lab=trim2}
+N 760 350 900 350 {lab=trim1}
+N 760 370 900 370 {lab=trim0}
