@@ -30,6 +30,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | $(BUILD)/xschem
 	@grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $*"; exit 1; }
 
+# The comparator's netlist carries its trim leaf
+$(BUILD)/xschem/sar_comparator.spice: xschem/sar_comp_trim.sch
+
 $(BUILD)/xschem:
 	mkdir -p $@
 

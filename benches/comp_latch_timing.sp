@@ -12,6 +12,10 @@
 vdd      vdd          0  {vdd}
 vss      vss          0  0
 
+* Comparator trim code, 8'h80 (no trim) unless the run sets it
+.param trim_code = 128
+.include $ROOT/benches/trim_code.inc
+
 * 32 MHz, evaluation edges (clk falling, 50%) at 15.625, 46.875 and 78.125 ns
 vclk     clk_drive    0  pulse({vdd} 0 15.5n 0.25n 0.25n 15.375n 31.25n)
 rclk     clk_drive    clk  50
@@ -42,7 +46,8 @@ ctop_n   top_n        vss    3.2p
 * Latch, comparator and loads
 * ------------------------------------------------------------------------
 xlatch      clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
-xcomparator top_p top_n eval evalb lownoise outp outn vdd vss sar_comparator
+xcomparator top_p top_n eval evalb lownoise outp outn vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 
 * Analog top's wire loads between the two cells
 cwire_eval   eval   vss  5f

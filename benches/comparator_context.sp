@@ -18,6 +18,10 @@
 * ------------------------------------------------------------------------
 vdd      vdd    0 {vdd}
 vss      vss    0 0
+
+* Comparator trim code, 8'h80 (no trim) unless the run sets it
+.param trim_code = 128
+.include $ROOT/benches/trim_code.inc
 vrefp    vrefp  0 {vrefp}
 vrefn    vrefn  0 {vrefn}
 vcm      vcm    0 {vcm}
@@ -112,7 +116,8 @@ xdac_n top_n up_n8 up_n_rest up_n_rest up_n_rest up_n_rest up_n_rest up_n_rest u
 + dn_n8 dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest
 + vrefp vrefn vcm vdd vss sar_cdac
 
-xcomparator top_p top_n eval evalb lownoise outp outn vdd vss sar_comparator
+xcomparator top_p top_n eval evalb lownoise outp outn vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xlatch      clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
 
 * Wire loads of the analog top

@@ -16,6 +16,10 @@
 vdd      vdd          0  {vdd}
 vss      vss          0  0
 
+* Comparator trim code, 8'h80 (no trim) unless the run sets it
+.param trim_code = 128
+.include $ROOT/benches/trim_code.inc
+
 * 32 MHz, first evaluation edge (clk falling, 50%) at 15.625 ns
 vclk     clk_drive    0  pulse({vdd} 0 15.5n 0.25n 0.25n 15.375n 31.25n)
 rclk     clk_drive    clk  50
@@ -59,7 +63,8 @@ xtop_n4  top_n  vss  cap_cmim w=23e-6 l=23e-6 m=1
 * ------------------------------------------------------------------------
 * Comparator and latch, with the analog top's wire loads
 * ------------------------------------------------------------------------
-xcomparator top_p top_n eval evalb lownoise outp outn vdd vss sar_comparator
+xcomparator top_p top_n eval evalb lownoise outp outn vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xlatch      clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
 
 xwire_eval   eval   vss  cparasitic c=5f

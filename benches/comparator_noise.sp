@@ -8,6 +8,10 @@
 vdd      vdd    0 {vdd}
 vss      vss    0 0
 
+* Comparator trim code, 8'h80 (no trim) unless the run sets it
+.param trim_code = 128
+.include $ROOT/benches/trim_code.inc
+
 * ------------------------------------------------------------------------
 * Window transients, fast and low-noise
 * ------------------------------------------------------------------------
@@ -29,9 +33,11 @@ rinn_f   inn_drive inn_f 500
 rinp_l   inp_drive inp_l 500
 rinn_l   inn_drive inn_l 500
 
-xcmp_f   inp_f inn_f eval_f evalb_f mode_f outp_f outn_f vdd vss sar_comparator
+xcmp_f   inp_f inn_f eval_f evalb_f mode_f outp_f outn_f vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xgate_f  clk_f en_f outp_f outn_f eval_f evalb_f dec_f vdd vss sar_comp_latch
-xcmp_l   inp_l inn_l eval_l evalb_l mode_l outp_l outn_l vdd vss sar_comparator
+xcmp_l   inp_l inn_l eval_l evalb_l mode_l outp_l outn_l vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xgate_l  clk_l en_l outp_l outn_l eval_l evalb_l dec_l vdd vss sar_comp_latch
 
 * ------------------------------------------------------------------------
@@ -57,9 +63,11 @@ rbal_f   bal hinn_f 500 noisy=0
 rsig_l   sig_l hinp_l 500 noisy=0
 rbal_l   bal hinn_l 500 noisy=0
 
-xhcmp_f  hinp_f hinn_f heval_f hevalb_f hmode_f houtp_f houtn_f vdd vss sar_comparator
+xhcmp_f  hinp_f hinn_f heval_f hevalb_f hmode_f houtp_f houtn_f vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xhgate_f hclk_f hen_f houtp_f houtn_f heval_f hevalb_f hdec_f vdd vss sar_comp_latch
-xhcmp_l  hinp_l hinn_l heval_l hevalb_l hmode_l houtp_l houtn_l vdd vss sar_comparator
+xhcmp_l  hinp_l hinn_l heval_l hevalb_l hmode_l houtp_l houtn_l vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xhgate_l hclk_l hen_l houtp_l houtn_l heval_l hevalb_l hdec_l vdd vss sar_comp_latch
 
 vhold_f  hold_f 0 dc 0.9

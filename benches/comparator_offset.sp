@@ -10,6 +10,8 @@
 .param lownoise_level = 0
 .param clock_period   = 31.25n
 .param read_delay     = 6n
+.param halvings       = 12
+.csparam halvings = {halvings}
 .csparam t_read = {clock_period/2 + read_delay}
 .csparam t_stop = {clock_period/2 + read_delay + 0.375n}
 
@@ -18,6 +20,10 @@
 * ------------------------------------------------------------------------
 vdd      vdd          0  {vdd}
 vss      vss          0  0
+
+* Comparator trim code, 8'h80 (no trim) unless the run sets it
+.param trim_code = 128
+.include $ROOT/benches/trim_code.inc
 
 * First evaluation edge (clk falling, 50%) half a period in, 15.625 ns at 32 MHz
 vclk     clk_drive    0  pulse({vdd} 0 {clock_period/2 - 0.125n} 0.25n 0.25n {clock_period/2 - 0.25n} {clock_period})
@@ -49,7 +55,8 @@ xtop_n4  top_n  vss  cap_cmim w=23e-6 l=23e-6 m=1
 * ------------------------------------------------------------------------
 * Comparator and latch, with the analog top's wire loads
 * ------------------------------------------------------------------------
-xcomparator top_p top_n eval evalb lownoise outp outn vdd vss sar_comparator
+xcomparator top_p top_n eval evalb lownoise outp outn vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xlatch      clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
 
 xwire_eval   eval   vss  cparasitic c=5f
@@ -61,13 +68,15 @@ xwire_outn   outn   vss  cparasitic c=2f
 * Bisection
 * ------------------------------------------------------------------------
 * One decision per step, read read_delay after the evaluation edge. The
-* window of +/-102.4 mV is halved 12 times, to 0.05 mV. Bounds are kept in
-* shell variables because every tran starts a new plot.
+* window of +/-102.4 mV is halved 12 times by default, to 0.05 mV; the
+* trim-weight runs take 16 halvings, to 3.1 uV. Bounds are kept in shell
+* variables because every tran starts a new plot.
 .control
 set num_threads=1
 save v(decision) v(vdd)
 set t_read = "$&t_read"
 set t_stop = "$&t_stop"
+set halvings = "$&halvings"
 
 set low = -0.1024
 alterparam vdiff = $low
@@ -86,7 +95,7 @@ let high_ok = decision_high gt v(vdd)[0] / 2
 set high_ok = $&high_ok
 
 if $low_ok and $high_ok
-  repeat 12
+  repeat $halvings
     let middle = ($low + $high) / 2
     set middle = $&middle
     alterparam vdiff = $middle

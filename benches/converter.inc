@@ -43,7 +43,7 @@ xadc vinp vinn vrefp vrefn vcm clk comp_en lownoise_reg sample park
 + dn_p8 dn_p7 dn_p6 dn_p5 dn_p4 dn_p3 dn_p2 dn_p1 dn_p0
 + up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0
 + dn_n8 dn_n7 dn_n6 dn_n5 dn_n4 dn_n3 dn_n2 dn_n1 dn_n0
-+ decision vdd vss nyala_sar_analog
++ decision trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss nyala_sar_analog
 
 xlogic clk rst_n start lownoise decision sample park comp_en lownoise_reg
 + up_p8 up_p7 up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 up_p0

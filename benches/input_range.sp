@@ -10,6 +10,10 @@
 * ------------------------------------------------------------------------
 vdd      vdd    0 {vdd}
 vss      vss    0 0
+
+* Comparator trim code, 8'h80 (no trim) unless the run sets it
+.param trim_code = 128
+.include $ROOT/benches/trim_code.inc
 vrefp    vrefp  0 {vrefp}
 vrefn    vrefn  0 {vrefn}
 vcm      vcm    0 {vcm}
@@ -61,7 +65,7 @@ xadc vinp vinn vrefp vrefn vcm clk comp_en lownoise sample park
 + dn_p dn_p dn_p dn_p dn_p dn_p dn_p dn_p dn_p
 + up_n up_n up_n up_n up_n up_n up_n up_n up_n
 + dn_n dn_n dn_n dn_n dn_n dn_n dn_n dn_n dn_n
-+ decision vdd vss nyala_sar_analog
++ decision trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss nyala_sar_analog
 
 * ------------------------------------------------------------------------
 * Range

@@ -124,7 +124,8 @@ xtop_n   top_n  vss  cap_cmim w=10e-6 l=10e-6 m=1
 * ------------------------------------------------------------------------
 * Comparator, latch and conversion logic
 * ------------------------------------------------------------------------
-xcomparator top_p top_n eval evalb lownoise_reg outp outn vdd vss sar_comparator
+xcomparator top_p top_n eval evalb lownoise_reg outp outn vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xlatch      clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
 
 xwire_eval   eval   vss  cparasitic c=5f

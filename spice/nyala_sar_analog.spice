@@ -7,7 +7,7 @@
 + dn_p8 dn_p7 dn_p6 dn_p5 dn_p4 dn_p3 dn_p2 dn_p1 dn_p0
 + up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0
 + dn_n8 dn_n7 dn_n6 dn_n5 dn_n4 dn_n3 dn_n2 dn_n1 dn_n0
-+ decision vdd vss
++ decision trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * ------------------------------------------------------------------------
 * Sampling switches
@@ -24,7 +24,8 @@ xdac_n top_n up_n8 up_n7 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0 dn_n8 dn_n7 d
 * ------------------------------------------------------------------------
 * Comparator and its clock gate and latch
 * ------------------------------------------------------------------------
-xcomparator top_p top_n eval evalb lownoise outp outn vdd vss sar_comparator
+xcomparator top_p top_n eval evalb lownoise outp outn vdd vss
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xlatch clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
 
 * ------------------------------------------------------------------------

@@ -7,8 +7,8 @@
 Usage: python3 xschem/make_comp_trim.py > xschem/sar_comp_trim.sch
 
 Each bank is seven bits of MOS gate capacitors on one integration node,
-bit k holding 2^k unit devices, and each bit line is driven by a NAND of
-the bit and the bank's sign. The schematic is regular, so it is typed out
+bit k holding 2^k unit devices. Each bit line is driven by an inverter
+from a NOR of the inverted bit and the inverted sign of the bank. The schematic is regular, so it is typed out
 here rather than drawn, and the file it writes says so.
 """
 
@@ -18,13 +18,14 @@ BITS = 7
 UNIT_W = "0.15u"
 UNIT_L = "0.23u"
 
-# Bit-line NAND and sign inverter, minimum width
+# Select gates and line inverters, minimum width: the lines are static
 GATE_N_W = "0.3u"
 GATE_P_W = "0.3u"
 GATE_L = "0.13u"
 
-COLUMN = 320
-BANK_ROW = {"p": 0, "n": 420}
+COLUMN = 420
+BANK_ROW = {"p": 0, "n": 360}
+INVERTER_ROW = 720
 
 
 def junction_area(width_um):
@@ -53,37 +54,58 @@ def label(x, y, net, flip=0):
 
 
 def bit(bank, k, x, y):
-    """NAND2 of sign and bit k driving the bit line, and the bit's units."""
-    sign = "trim7" if bank == "p" else "trim7_b"
+    """Select NOR, line inverter and the units of bit k in one bank."""
+    sign_b = "trim7_b" if bank == "p" else "trim7"
+    select = f"select_{bank}{k}"
+    middle = f"nor_{bank}{k}"
     line = f"bank_{bank}{k}"
-    middle = f"nand_{bank}{k}"
     node = f"di_{bank}"
-    lines = [
-        device("pfet.sym", f"Mnand_{bank}{k}_pa", x, y, GATE_P_W, GATE_L),
-        device("pfet.sym", f"Mnand_{bank}{k}_pb", x + 80, y, GATE_P_W, GATE_L),
-        device("nfet.sym", f"Mnand_{bank}{k}_na", x, y + 120, GATE_N_W, GATE_L),
-        device("nfet.sym", f"Mnand_{bank}{k}_nb", x, y + 210, GATE_N_W, GATE_L),
-        device("nfet.sym", f"Munit_{bank}{k}", x + 180, y + 120, UNIT_W, UNIT_L, m=2 ** k),
-        label(x - 20, y, sign), label(x + 60, y, f"trim{k}"),
-        label(x - 20, y + 120, sign), label(x - 20, y + 210, f"trim{k}"),
-        label(x + 20, y - 30, "vdd"), label(x + 100, y - 30, "vdd"),
-        label(x + 20, y, "vdd", 1), label(x + 100, y, "vdd", 1),
-        label(x + 20, y + 120, "vss", 1), label(x + 20, y + 210, "vss", 1),
-        label(x + 20, y + 240, "vss", 1), label(x + 200, y + 120, "vss", 1),
-        label(x + 160, y + 120, node),
-        label(x + 240, y + 60, line, 1), label(x + 20, y + 150, middle),
-        wire(x + 20, y + 30, x + 20, y + 60, line),
-        wire(x + 100, y + 30, x + 100, y + 60, line),
-        wire(x + 20, y + 60, x + 100, y + 60, line),
-        wire(x + 100, y + 60, x + 200, y + 60, line),
-        wire(x + 20, y + 60, x + 20, y + 90, line),
+    return [
+        device("pfet.sym", f"Mnor_{bank}{k}_pa", x, y, GATE_P_W, GATE_L),
+        device("pfet.sym", f"Mnor_{bank}{k}_pb", x, y + 90, GATE_P_W, GATE_L),
+        device("nfet.sym", f"Mnor_{bank}{k}_na", x, y + 210, GATE_N_W, GATE_L),
+        device("nfet.sym", f"Mnor_{bank}{k}_nb", x + 80, y + 210, GATE_N_W, GATE_L),
+        device("pfet.sym", f"Mline_{bank}{k}_p", x + 180, y, GATE_P_W, GATE_L),
+        device("nfet.sym", f"Mline_{bank}{k}_n", x + 180, y + 120, GATE_N_W, GATE_L),
+        device("nfet.sym", f"Munit_{bank}{k}", x + 280, y + 210, UNIT_W, UNIT_L, m=2 ** k),
+        label(x - 20, y, sign_b), label(x - 20, y + 90, f"trim{k}_b"),
+        label(x - 20, y + 210, sign_b), label(x + 60, y + 210, f"trim{k}_b"),
+        label(x + 20, y - 30, "vdd", 1), label(x + 20, y, "vdd", 1), label(x + 20, y + 90, "vdd", 1),
+        label(x + 20, y + 210, "vss", 1), label(x + 20, y + 240, "vss", 1),
+        label(x + 100, y + 210, "vss", 1), label(x + 100, y + 240, "vss", 1),
+        label(x + 160, y, select), label(x + 160, y + 120, select),
+        label(x + 200, y - 30, "vdd", 1), label(x + 200, y, "vdd", 1),
+        label(x + 200, y + 120, "vss", 1), label(x + 200, y + 150, "vss", 1),
+        label(x + 260, y + 210, node), label(x + 300, y + 210, "vss", 1),
+        label(x + 340, y + 60, line, 1), label(x + 60, y + 150, select),
+        label(x + 20, y + 60, middle, 1),
+        wire(x + 20, y + 30, x + 20, y + 60, middle),
+        wire(x + 20, y + 120, x + 20, y + 180, select),
+        wire(x + 20, y + 150, x + 100, y + 150, select),
+        wire(x + 100, y + 150, x + 100, y + 180, select),
+        wire(x + 200, y + 30, x + 200, y + 60, line),
         wire(x + 200, y + 60, x + 200, y + 90, line),
-        wire(x + 200, y + 150, x + 240, y + 150, line),
-        wire(x + 240, y + 150, x + 240, y + 60, line),
-        wire(x + 200, y + 60, x + 240, y + 60, line),
-        wire(x + 20, y + 150, x + 20, y + 180, middle),
+        wire(x + 200, y + 60, x + 300, y + 60, line),
+        wire(x + 300, y + 60, x + 300, y + 180, line),
+        wire(x + 300, y + 60, x + 340, y + 60, line),
+        wire(x + 300, y + 240, x + 340, y + 240, line),
+        wire(x + 340, y + 240, x + 340, y + 60, line),
     ]
-    return lines
+
+
+def inverter(name, x, y, net_in, net_out):
+    """Minimum inverter, net_in to net_out."""
+    return [
+        device("pfet.sym", f"{name}_p", x, y, GATE_P_W, GATE_L),
+        device("nfet.sym", f"{name}_n", x, y + 120, GATE_N_W, GATE_L),
+        label(x - 20, y, net_in), label(x - 20, y + 120, net_in),
+        label(x + 20, y - 30, "vdd", 1), label(x + 20, y, "vdd", 1),
+        label(x + 20, y + 120, "vss", 1), label(x + 20, y + 150, "vss", 1),
+        wire(x + 20, y + 30, x + 20, y + 60, net_out),
+        wire(x + 20, y + 60, x + 20, y + 90, net_out),
+        wire(x + 20, y + 60, x + 80, y + 60, net_out),
+        label(x + 80, y + 60, net_out, 1),
+    ]
 
 
 def main():
@@ -99,25 +121,20 @@ def main():
         "every channel and plate is driven in both modes. Bank p on di_p raises the trip.} -700 -140 0 0 0.2 0.2 {}",
         "T {unit 0.15/0.23 um, about 0.3 mV at tt in fast mode;\n"
         "bit k holds 2^k units, so the weights match by count} 180 -80 0 0 0.2 0.2 {}",
-        "T {minimum: the line is static during a conversion} -140 -80 0 0 0.2 0.2 {}",
-        "T {sign inverter, minimum} -560 330 0 0 0.2 0.2 {}",
+        "T {Every line is driven by its own inverter, one transistor in either state. With a NAND\n"
+        "an idle line had one or two PMOS on, by the sign; the integration swing kicks the lines\n"
+        "through the unit overlaps, and the unequal drive moved the trip 2.9 mV at tt (fast mode)\n"
+        "between 8'h80 and 8'h00. Gates minimum: the lines are static during a conversion.} -140 -140 0 0 0.2 0.2 {}",
+        "T {sign and bit inverters, minimum} -560 330 0 0 0.2 0.2 {}",
     ]
     pins = [("ipin", f"trim{k}") for k in range(BITS, -1, -1)] + [("iopin", "di_p"), ("iopin", "di_n"),
                                                                    ("iopin", "vdd"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(pins):
         out.append(f"C {{devices/{kind}.sym}} -660 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}")
 
-    out += [
-        device("pfet.sym", "Msign_p", -480, 420, GATE_P_W, GATE_L),
-        device("nfet.sym", "Msign_n", -480, 540, GATE_N_W, GATE_L),
-        label(-500, 420, "trim7"), label(-500, 540, "trim7"),
-        label(-460, 390, "vdd", 1), label(-460, 420, "vdd", 1),
-        label(-460, 540, "vss", 1), label(-460, 570, "vss", 1),
-        wire(-460, 450, -460, 480, "trim7_b"),
-        wire(-460, 480, -460, 510, "trim7_b"),
-        wire(-460, 480, -400, 480, "trim7_b"),
-        label(-400, 480, "trim7_b", 1),
-    ]
+    out += inverter("Msign", -480, 420, "trim7", "trim7_b")
+    for k in range(BITS):
+        out += inverter(f"Mbit{k}", k * COLUMN, INVERTER_ROW, f"trim{k}", f"trim{k}_b")
     for bank, row in BANK_ROW.items():
         for k in range(BITS):
             out += bit(bank, k, k * COLUMN, row)
