@@ -12,9 +12,9 @@ BUILD  := build
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cdac rtl layout rules python signoff crossings test plots clean
+.PHONY: all netlists cdac rtl layout merged rules python signoff crossings test plots clean
 
-all: netlists cdac rtl layout
+all: netlists cdac rtl layout merged
 
 # ------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -61,6 +61,27 @@ rtl:
 # ------------------------------------------------------------------------
 layout:
 	$(MAKE) -C layout
+
+# The comparator's netlist for simulation, extracted as the sign-off's LVS
+# does but with its 254 trim fingers merged into 14 devices (and the other
+# parallel fingers likewise), which keeps the benches about nine times
+# faster. signoff takes it through the cell's extracted key and matches it
+# against the schematic.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MERGED  := sar_comparator
+
+merged: $(MERGED:%=$(BUILD)/merged/%.spice)
+
+$(BUILD)/merged/%.spice: layout $(BUILD)/xschem/%.spice
+	rm -rf $(BUILD)/merged/$* && mkdir -p $(BUILD)/merged/$*
+	cd $(BUILD)/merged/$* && printf '%s\n' \
+	    'gds read ../../layout/$*.gds' 'load $*' 'select top cell' \
+	    'extract do local' 'extract do aliases' 'extract all' \
+	    'ext2spice lvs' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' \
+	    'ext2spice cthresh 0' 'ext2spice -o $*.magic.spice' 'quit -noprompt' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
+	@test -s $(BUILD)/merged/$*/$*.magic.spice || { echo "magic wrote no netlist for $*; see $(BUILD)/merged/$*/magic.log"; exit 1; }
+	$(PYTHON) -m nyala_sar.extracted $(BUILD)/merged/$*/$*.magic.spice $(BUILD)/xschem/$*.spice $@
 
 # The project's own LU.b and wide-metal spacing measurement of every drawn
 # cell. signoff takes no command bench that reads no netlist, so CI runs

@@ -286,10 +286,11 @@ def run_command(main, name):
 
 # Bench top and its sources, each bench around the model
 BENCH_SOURCES = {
-    "model_bench":  ["benches/model_bench.sv", "model/nyala_sar_model.sv", "rtl/sar_ctrl.sv"],
-    "model_levels": ["benches/model_levels.sv", "model/nyala_sar_model.sv"],
-    "logic_bench":  ["benches/logic_bench.sv", "model/nyala_sar_model.sv", "rtl/sar_ctrl.sv"],
-    "logic_reset":  ["benches/logic_reset.sv", "model/nyala_sar_model.sv", "rtl/sar_ctrl.sv"],
+    "model_bench":       ["benches/model_bench.sv", "model/nyala_sar_model.sv", "rtl/sar_ctrl.sv"],
+    "model_levels":      ["benches/model_levels.sv", "model/nyala_sar_model.sv"],
+    "logic_bench":       ["benches/logic_bench.sv", "model/nyala_sar_model.sv", "rtl/sar_ctrl.sv"],
+    "logic_reset":       ["benches/logic_reset.sv", "model/nyala_sar_model.sv", "rtl/sar_ctrl.sv"],
+    "model_calibration": ["benches/model_calibration.sv", "model/nyala_sar_model.sv", "rtl/sar_ctrl.sv"],
 }
 
 

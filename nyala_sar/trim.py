@@ -1,7 +1,7 @@
 # trim.py ----------------------------------------------------------------
 # Comparator trim weights from trip-point bisections
 # ------------------------------------------------------------------------
-"""Command bench comparator_trim.
+"""Trim weights of the comparator at the run's corner.
 
 The comparator's trip point is found by bisection (comparator_offset.sp,
 16 halvings) at the trim codes below, in each mode at this corner. Each
@@ -10,6 +10,9 @@ the compression of the summed weights:
 
     trip(sign 1, m) = trip(8'h80) + x / (1 + beta x),  x = sum of raise_k
     trip(sign 0, m) = trip(8'h80) - zero - y / (1 + beta' y)
+
+The weights are linear ones: each is chosen so that the bit alone gives
+its own measured trip, and beta so that all bits give the extreme's.
 
 The rows judge the trip of all 256 codes in the order -127 .. -0, +0 ..
 +127 (8'h7F .. 8'h00, 8'h80 .. 8'hFF) as those weights give it.
@@ -53,25 +56,44 @@ def measure(folder, mode):
         return dict(zip(CODES, trips))
 
 
-def _compression(weights, full):
-    """beta of x / (1 + beta x) that maps the summed weights onto full."""
-    total = sum(weights)
-    if total <= 0 or full <= 0:
-        raise TrimError(f"summed weights {total * 1e3:.4f} mV and full range {full * 1e3:.4f} mV")
-    return 1.0 / full - 1.0 / total
+def _linear(weights, full):
+    """Linear bit weights and beta such that x / (1 + beta x) gives back
+    each bit's lone weight and, summed over all bits, the full range."""
+    def summed(beta):
+        linear = [w / (1.0 - beta * w) for w in weights]
+        total = sum(linear)
+        return linear, total / (1.0 + beta * total)
+
+    if min(weights) <= 0 or full <= 0:
+        raise TrimError(f"bit weights {', '.join(f'{w * 1e3:.4f}' for w in weights)} mV "
+                        f"and full range {full * 1e3:.4f} mV")
+    # The summed trip falls as beta grows, from the plain sum at zero.
+    low, high = 0.0, 1.0 / max(weights)
+    if summed(low)[1] < full:
+        raise TrimError(f"full range {full * 1e3:.4f} mV exceeds the summed bit weights "
+                        f"{sum(weights) * 1e3:.4f} mV; the bits do not compress")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if summed(middle)[1] > full:
+            low = middle
+        else:
+            high = middle
+    return summed(low)[0], low
 
 
 def mode_weights(trips):
     """Trim weights of one mode in model.write_params' form."""
     zero = trips[SIGN]
-    raise_ = [trips[SIGN | 1 << bit] - zero for bit in range(BITS)]
-    lower = [trips[0x00] - trips[1 << bit] for bit in range(BITS)]
+    raise_, beta_raise = _linear([trips[SIGN | 1 << bit] - zero for bit in range(BITS)],
+                                 trips[0xFF] - zero)
+    lower, beta_lower = _linear([trips[0x00] - trips[1 << bit] for bit in range(BITS)],
+                                trips[0x00] - trips[0x7F])
     return {
         "raise":          raise_,
         "lower":          lower,
         "zero":           zero - trips[0x00],
-        "compress_raise": _compression(raise_, trips[0xFF] - zero),
-        "compress_lower": _compression(lower, trips[0x00] - trips[0x7F]),
+        "compress_raise": beta_raise,
+        "compress_lower": beta_lower,
     }
 
 
@@ -90,37 +112,22 @@ def ordered_codes():
     return list(range(SIGN - 1, -1, -1)) + list(range(SIGN, 2 * SIGN))
 
 
-def weights(folder):
-    """{mode: weights} at this corner, as the model takes them."""
-    return {mode: mode_weights(measure(folder, mode)) for mode in ("fast", "low_noise")}
-
-
 # ------------------------------------------------------------------------
-# Command bench
+# Trim figures
 # ------------------------------------------------------------------------
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    for mode in ("fast", "low_noise"):
-        trips = measure(folder, mode)
-        mode_weight = mode_weights(trips)
-        levels = [shift(mode_weight, code) for code in ordered_codes()]
-        steps = [high - low for low, high in zip(levels, levels[1:])]
+def report(mode, trips):
+    """Print one mode's trips, weights and the trim rows' figures."""
+    mode_weight = mode_weights(trips)
+    levels = [shift(mode_weight, code) for code in ordered_codes()]
+    steps = [high - low for low, high in zip(levels, levels[1:])]
 
-        print(f"{mode}: trip at 8'h80 {trips[SIGN] * 1e3:+.4f} mV")
-        for code in CODES:
-            print(f"{mode}: trim {code:02x} trip {trips[code] * 1e3:+.4f} mV")
-        print(f"{mode}: raise weights (mV) " + " ".join(f"{w * 1e3:.4f}" for w in mode_weight["raise"]))
-        print(f"{mode}: lower weights (mV) " + " ".join(f"{w * 1e3:.4f}" for w in mode_weight["lower"]))
-        print(f"{mode}_range_raise_mv = {(trips[0xFF] - trips[SIGN]) * 1e3:.4f}")
-        print(f"{mode}_range_lower_mv = {(trips[SIGN] - trips[0x7F]) * 1e3:.4f}")
-        print(f"{mode}_step_max_mv = {max(steps) * 1e3:.4f}")
-        print(f"{mode}_step_min_mv = {min(steps) * 1e3:.4f}")
-        print(f"{mode}_unit_mv = {mode_weight['raise'][0] * 1e3:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError, RuntimeError) as error:
-        raise SystemExit(f"comparator_trim: {error}")
+    for code in CODES:
+        print(f"trim: {mode} code {code:02x} trip {trips[code] * 1e3:+.4f} mV")
+    for kind in ("raise", "lower"):
+        print(f"trim: {mode} {kind} weights (mV) " + " ".join(f"{w * 1e3:.4f}" for w in mode_weight[kind]))
+    print(f"{mode}_range_raise_mv = {(trips[0xFF] - trips[SIGN]) * 1e3:.4f}")
+    print(f"{mode}_range_lower_mv = {(trips[SIGN] - trips[0x7F]) * 1e3:.4f}")
+    print(f"{mode}_step_max_mv = {max(steps) * 1e3:.4f}")
+    print(f"{mode}_step_min_mv = {min(steps) * 1e3:.4f}")
+    print(f"{mode}_unit_mv = {mode_weight['raise'][0] * 1e3:.4f}")

@@ -35,8 +35,7 @@ def junction_area(width_um):
 
 def device(symbol, name, x, y, w, l, m=1):
     area, perimeter = junction_area(float(w.rstrip("u")))
-    extra = f" m={m}" if symbol == "nfet.sym" else ""
-    return (f"C {{{symbol}}} {x} {y} 0 0 {{name={name} w={w} l={l} ng=1{extra} "
+    return (f"C {{{symbol}}} {x} {y} 0 0 {{name={name} w={w} l={l} ng=1 m={m} "
             f"as={area} ad={area} ps={perimeter} pd={perimeter}}}")
 
 
@@ -65,8 +64,8 @@ def bit(bank, k, x, y):
         device("pfet.sym", f"Mnor_{bank}{k}_pb", x, y + 90, GATE_P_W, GATE_L),
         device("nfet.sym", f"Mnor_{bank}{k}_na", x, y + 210, GATE_N_W, GATE_L),
         device("nfet.sym", f"Mnor_{bank}{k}_nb", x + 80, y + 210, GATE_N_W, GATE_L),
-        device("pfet.sym", f"Mline_{bank}{k}_p", x + 180, y, GATE_P_W, GATE_L),
-        device("nfet.sym", f"Mline_{bank}{k}_n", x + 180, y + 120, GATE_N_W, GATE_L),
+        device("pfet.sym", f"Mline_{bank}{k}_p", x + 180, y, GATE_P_W, GATE_L, m=2 ** k),
+        device("nfet.sym", f"Mline_{bank}{k}_n", x + 180, y + 120, GATE_N_W, GATE_L, m=2 ** k),
         device("nfet.sym", f"Munit_{bank}{k}", x + 280, y + 210, UNIT_W, UNIT_L, m=2 ** k),
         label(x - 20, y, sign_b), label(x - 20, y + 90, f"trim{k}_b"),
         label(x - 20, y + 210, sign_b), label(x + 60, y + 210, f"trim{k}_b"),
@@ -123,8 +122,10 @@ def main():
         "bit k holds 2^k units, so the weights match by count} 180 -80 0 0 0.2 0.2 {}",
         "T {Every line is driven by its own inverter, one transistor in either state. With a NAND\n"
         "an idle line had one or two PMOS on, by the sign; the integration swing kicks the lines\n"
-        "through the unit overlaps, and the unequal drive moved the trip 2.9 mV at tt (fast mode)\n"
-        "between 8'h80 and 8'h00. Gates minimum: the lines are static during a conversion.} -140 -140 0 0 0.2 0.2 {}",
+        "through the units, and the unequal drive moved the trip 2.9 mV at tt (fast mode)\n"
+        "between 8'h80 and 8'h00. The line inverter of bit k is 2^k minimum devices, so every\n"
+        "line settles its kick alike: with minimum inverters bit 6 gave 27.0 mV against\n"
+        "31.4 mV of bits 5 to 0, a step of the wrong sign. Select gates minimum.} -140 -200 0 0 0.2 0.2 {}",
         "T {sign and bit inverters, minimum} -560 330 0 0 0.2 0.2 {}",
     ]
     pins = [("ipin", f"trim{k}") for k in range(BITS, -1, -1)] + [("iopin", "di_p"), ("iopin", "di_n"),

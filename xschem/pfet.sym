@@ -1,12 +1,13 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=pmos
-format="@spiceprefix@name @pinlist sg13_lv_pmos w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-lvs_format="@spiceprefix@name @pinlist sg13_lv_pmos w=@w l=@l ng=@ng m=1"
+format="@spiceprefix@name @pinlist sg13_lv_pmos w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+lvs_format="@spiceprefix@name @pinlist sg13_lv_pmos w=@w l=@l ng=@ng m=@m"
 template="name=M1
 w=1u
 l=0.13u
 ng=1
+m=1
 as=0.34p
 ad=0.34p
 ps=2.68u

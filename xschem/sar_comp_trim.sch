@@ -15,8 +15,10 @@ T {unit 0.15/0.23 um, about 0.3 mV at tt in fast mode;
 bit k holds 2^k units, so the weights match by count} 180 -80 0 0 0.2 0.2 {}
 T {Every line is driven by its own inverter, one transistor in either state. With a NAND
 an idle line had one or two PMOS on, by the sign; the integration swing kicks the lines
-through the unit overlaps, and the unequal drive moved the trip 2.9 mV at tt (fast mode)
-between 8'h80 and 8'h00. Gates minimum: the lines are static during a conversion.} -140 -140 0 0 0.2 0.2 {}
+through the units, and the unequal drive moved the trip 2.9 mV at tt (fast mode)
+between 8'h80 and 8'h00. The line inverter of bit k is 2^k minimum devices, so every
+line settles its kick alike: with minimum inverters bit 6 gave 27.0 mV against
+31.4 mV of bits 5 to 0, a step of the wrong sign. Select gates minimum.} -140 -200 0 0 0.2 0.2 {}
 T {sign and bit inverters, minimum} -560 330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -660 0 0 0 {name=p1 lab=trim7}
 C {devices/ipin.sym} -660 40 0 0 {name=p2 lab=trim6}
@@ -30,7 +32,7 @@ C {devices/iopin.sym} -660 320 0 0 {name=p9 lab=di_p}
 C {devices/iopin.sym} -660 360 0 0 {name=p10 lab=di_n}
 C {devices/iopin.sym} -660 400 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -660 440 0 0 {name=p12 lab=vss}
-C {pfet.sym} -480 420 0 0 {name=Msign_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} -480 420 0 0 {name=Msign_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} -480 540 0 0 {name=Msign_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} -500 420 0 0 {name=l1 lab=trim7}
 C {devices/lab_pin.sym} -500 540 0 0 {name=l2 lab=trim7}
@@ -42,7 +44,7 @@ N -460 450 -460 480 {lab=trim7_b}
 N -460 480 -460 510 {lab=trim7_b}
 N -460 480 -400 480 {lab=trim7_b}
 C {devices/lab_pin.sym} -400 480 0 1 {name=l7 lab=trim7_b}
-C {pfet.sym} 0 720 0 0 {name=Mbit0_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 0 720 0 0 {name=Mbit0_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 0 840 0 0 {name=Mbit0_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l8 lab=trim0}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l9 lab=trim0}
@@ -54,7 +56,7 @@ N 20 750 20 780 {lab=trim0_b}
 N 20 780 20 810 {lab=trim0_b}
 N 20 780 80 780 {lab=trim0_b}
 C {devices/lab_pin.sym} 80 780 0 1 {name=l14 lab=trim0_b}
-C {pfet.sym} 420 720 0 0 {name=Mbit1_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 420 720 0 0 {name=Mbit1_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 420 840 0 0 {name=Mbit1_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 400 720 0 0 {name=l15 lab=trim1}
 C {devices/lab_pin.sym} 400 840 0 0 {name=l16 lab=trim1}
@@ -66,7 +68,7 @@ N 440 750 440 780 {lab=trim1_b}
 N 440 780 440 810 {lab=trim1_b}
 N 440 780 500 780 {lab=trim1_b}
 C {devices/lab_pin.sym} 500 780 0 1 {name=l21 lab=trim1_b}
-C {pfet.sym} 840 720 0 0 {name=Mbit2_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 840 720 0 0 {name=Mbit2_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 840 840 0 0 {name=Mbit2_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l22 lab=trim2}
 C {devices/lab_pin.sym} 820 840 0 0 {name=l23 lab=trim2}
@@ -78,7 +80,7 @@ N 860 750 860 780 {lab=trim2_b}
 N 860 780 860 810 {lab=trim2_b}
 N 860 780 920 780 {lab=trim2_b}
 C {devices/lab_pin.sym} 920 780 0 1 {name=l28 lab=trim2_b}
-C {pfet.sym} 1260 720 0 0 {name=Mbit3_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1260 720 0 0 {name=Mbit3_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1260 840 0 0 {name=Mbit3_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1240 720 0 0 {name=l29 lab=trim3}
 C {devices/lab_pin.sym} 1240 840 0 0 {name=l30 lab=trim3}
@@ -90,7 +92,7 @@ N 1280 750 1280 780 {lab=trim3_b}
 N 1280 780 1280 810 {lab=trim3_b}
 N 1280 780 1340 780 {lab=trim3_b}
 C {devices/lab_pin.sym} 1340 780 0 1 {name=l35 lab=trim3_b}
-C {pfet.sym} 1680 720 0 0 {name=Mbit4_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1680 720 0 0 {name=Mbit4_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1680 840 0 0 {name=Mbit4_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 1660 720 0 0 {name=l36 lab=trim4}
 C {devices/lab_pin.sym} 1660 840 0 0 {name=l37 lab=trim4}
@@ -102,7 +104,7 @@ N 1700 750 1700 780 {lab=trim4_b}
 N 1700 780 1700 810 {lab=trim4_b}
 N 1700 780 1760 780 {lab=trim4_b}
 C {devices/lab_pin.sym} 1760 780 0 1 {name=l42 lab=trim4_b}
-C {pfet.sym} 2100 720 0 0 {name=Mbit5_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2100 720 0 0 {name=Mbit5_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2100 840 0 0 {name=Mbit5_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 2080 720 0 0 {name=l43 lab=trim5}
 C {devices/lab_pin.sym} 2080 840 0 0 {name=l44 lab=trim5}
@@ -114,7 +116,7 @@ N 2120 750 2120 780 {lab=trim5_b}
 N 2120 780 2120 810 {lab=trim5_b}
 N 2120 780 2180 780 {lab=trim5_b}
 C {devices/lab_pin.sym} 2180 780 0 1 {name=l49 lab=trim5_b}
-C {pfet.sym} 2520 720 0 0 {name=Mbit6_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2520 720 0 0 {name=Mbit6_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2520 840 0 0 {name=Mbit6_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 2500 720 0 0 {name=l50 lab=trim6}
 C {devices/lab_pin.sym} 2500 840 0 0 {name=l51 lab=trim6}
@@ -126,11 +128,11 @@ N 2540 750 2540 780 {lab=trim6_b}
 N 2540 780 2540 810 {lab=trim6_b}
 N 2540 780 2600 780 {lab=trim6_b}
 C {devices/lab_pin.sym} 2600 780 0 1 {name=l56 lab=trim6_b}
-C {pfet.sym} 0 0 0 0 {name=Mnor_p0_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 0 90 0 0 {name=Mnor_p0_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 0 0 0 0 {name=Mnor_p0_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 0 90 0 0 {name=Mnor_p0_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 0 210 0 0 {name=Mnor_p0_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 80 210 0 0 {name=Mnor_p0_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 180 0 0 0 {name=Mline_p0_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 180 0 0 0 {name=Mline_p0_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 180 120 0 0 {name=Mline_p0_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 280 210 0 0 {name=Munit_p0 w=0.15u l=0.23u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l57 lab=trim7_b}
@@ -166,12 +168,12 @@ N 300 60 300 180 {lab=bank_p0}
 N 300 60 340 60 {lab=bank_p0}
 N 300 240 340 240 {lab=bank_p0}
 N 340 240 340 60 {lab=bank_p0}
-C {pfet.sym} 420 0 0 0 {name=Mnor_p1_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 420 90 0 0 {name=Mnor_p1_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 420 0 0 0 {name=Mnor_p1_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 420 90 0 0 {name=Mnor_p1_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 420 210 0 0 {name=Mnor_p1_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 500 210 0 0 {name=Mnor_p1_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 600 0 0 0 {name=Mline_p1_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 600 120 0 0 {name=Mline_p1_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 600 0 0 0 {name=Mline_p1_p w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 600 120 0 0 {name=Mline_p1_n w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 700 210 0 0 {name=Munit_p1 w=0.15u l=0.23u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l79 lab=trim7_b}
 C {devices/lab_pin.sym} 400 90 0 0 {name=l80 lab=trim1_b}
@@ -206,12 +208,12 @@ N 720 60 720 180 {lab=bank_p1}
 N 720 60 760 60 {lab=bank_p1}
 N 720 240 760 240 {lab=bank_p1}
 N 760 240 760 60 {lab=bank_p1}
-C {pfet.sym} 840 0 0 0 {name=Mnor_p2_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 840 90 0 0 {name=Mnor_p2_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 840 0 0 0 {name=Mnor_p2_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 840 90 0 0 {name=Mnor_p2_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 840 210 0 0 {name=Mnor_p2_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 920 210 0 0 {name=Mnor_p2_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1020 0 0 0 {name=Mline_p2_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1020 120 0 0 {name=Mline_p2_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1020 0 0 0 {name=Mline_p2_p w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1020 120 0 0 {name=Mline_p2_n w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1120 210 0 0 {name=Munit_p2 w=0.15u l=0.23u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l101 lab=trim7_b}
 C {devices/lab_pin.sym} 820 90 0 0 {name=l102 lab=trim2_b}
@@ -246,12 +248,12 @@ N 1140 60 1140 180 {lab=bank_p2}
 N 1140 60 1180 60 {lab=bank_p2}
 N 1140 240 1180 240 {lab=bank_p2}
 N 1180 240 1180 60 {lab=bank_p2}
-C {pfet.sym} 1260 0 0 0 {name=Mnor_p3_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1260 90 0 0 {name=Mnor_p3_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1260 0 0 0 {name=Mnor_p3_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1260 90 0 0 {name=Mnor_p3_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1260 210 0 0 {name=Mnor_p3_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1340 210 0 0 {name=Mnor_p3_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1440 0 0 0 {name=Mline_p3_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1440 120 0 0 {name=Mline_p3_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1440 0 0 0 {name=Mline_p3_p w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1440 120 0 0 {name=Mline_p3_n w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1540 210 0 0 {name=Munit_p3 w=0.15u l=0.23u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l123 lab=trim7_b}
 C {devices/lab_pin.sym} 1240 90 0 0 {name=l124 lab=trim3_b}
@@ -286,12 +288,12 @@ N 1560 60 1560 180 {lab=bank_p3}
 N 1560 60 1600 60 {lab=bank_p3}
 N 1560 240 1600 240 {lab=bank_p3}
 N 1600 240 1600 60 {lab=bank_p3}
-C {pfet.sym} 1680 0 0 0 {name=Mnor_p4_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1680 90 0 0 {name=Mnor_p4_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1680 0 0 0 {name=Mnor_p4_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1680 90 0 0 {name=Mnor_p4_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1680 210 0 0 {name=Mnor_p4_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1760 210 0 0 {name=Mnor_p4_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1860 0 0 0 {name=Mline_p4_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1860 120 0 0 {name=Mline_p4_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1860 0 0 0 {name=Mline_p4_p w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1860 120 0 0 {name=Mline_p4_n w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1960 210 0 0 {name=Munit_p4 w=0.15u l=0.23u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l145 lab=trim7_b}
 C {devices/lab_pin.sym} 1660 90 0 0 {name=l146 lab=trim4_b}
@@ -326,12 +328,12 @@ N 1980 60 1980 180 {lab=bank_p4}
 N 1980 60 2020 60 {lab=bank_p4}
 N 1980 240 2020 240 {lab=bank_p4}
 N 2020 240 2020 60 {lab=bank_p4}
-C {pfet.sym} 2100 0 0 0 {name=Mnor_p5_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2100 90 0 0 {name=Mnor_p5_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2100 0 0 0 {name=Mnor_p5_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2100 90 0 0 {name=Mnor_p5_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2100 210 0 0 {name=Mnor_p5_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2180 210 0 0 {name=Mnor_p5_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2280 0 0 0 {name=Mline_p5_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 2280 120 0 0 {name=Mline_p5_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2280 0 0 0 {name=Mline_p5_p w=0.3u l=0.13u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 2280 120 0 0 {name=Mline_p5_n w=0.3u l=0.13u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2380 210 0 0 {name=Munit_p5 w=0.15u l=0.23u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l167 lab=trim7_b}
 C {devices/lab_pin.sym} 2080 90 0 0 {name=l168 lab=trim5_b}
@@ -366,12 +368,12 @@ N 2400 60 2400 180 {lab=bank_p5}
 N 2400 60 2440 60 {lab=bank_p5}
 N 2400 240 2440 240 {lab=bank_p5}
 N 2440 240 2440 60 {lab=bank_p5}
-C {pfet.sym} 2520 0 0 0 {name=Mnor_p6_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2520 90 0 0 {name=Mnor_p6_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2520 0 0 0 {name=Mnor_p6_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2520 90 0 0 {name=Mnor_p6_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2520 210 0 0 {name=Mnor_p6_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2600 210 0 0 {name=Mnor_p6_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2700 0 0 0 {name=Mline_p6_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 2700 120 0 0 {name=Mline_p6_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2700 0 0 0 {name=Mline_p6_p w=0.3u l=0.13u ng=1 m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 2700 120 0 0 {name=Mline_p6_n w=0.3u l=0.13u ng=1 m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2800 210 0 0 {name=Munit_p6 w=0.15u l=0.23u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l189 lab=trim7_b}
 C {devices/lab_pin.sym} 2500 90 0 0 {name=l190 lab=trim6_b}
@@ -406,11 +408,11 @@ N 2820 60 2820 180 {lab=bank_p6}
 N 2820 60 2860 60 {lab=bank_p6}
 N 2820 240 2860 240 {lab=bank_p6}
 N 2860 240 2860 60 {lab=bank_p6}
-C {pfet.sym} 0 360 0 0 {name=Mnor_n0_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 0 450 0 0 {name=Mnor_n0_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 0 360 0 0 {name=Mnor_n0_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 0 450 0 0 {name=Mnor_n0_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 0 570 0 0 {name=Mnor_n0_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 80 570 0 0 {name=Mnor_n0_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 180 360 0 0 {name=Mline_n0_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 180 360 0 0 {name=Mline_n0_p w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 180 480 0 0 {name=Mline_n0_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 280 570 0 0 {name=Munit_n0 w=0.15u l=0.23u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l211 lab=trim7}
@@ -446,12 +448,12 @@ N 300 420 300 540 {lab=bank_n0}
 N 300 420 340 420 {lab=bank_n0}
 N 300 600 340 600 {lab=bank_n0}
 N 340 600 340 420 {lab=bank_n0}
-C {pfet.sym} 420 360 0 0 {name=Mnor_n1_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 420 450 0 0 {name=Mnor_n1_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 420 360 0 0 {name=Mnor_n1_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 420 450 0 0 {name=Mnor_n1_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 420 570 0 0 {name=Mnor_n1_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 500 570 0 0 {name=Mnor_n1_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 600 360 0 0 {name=Mline_n1_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 600 480 0 0 {name=Mline_n1_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 600 360 0 0 {name=Mline_n1_p w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 600 480 0 0 {name=Mline_n1_n w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 700 570 0 0 {name=Munit_n1 w=0.15u l=0.23u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 400 360 0 0 {name=l233 lab=trim7}
 C {devices/lab_pin.sym} 400 450 0 0 {name=l234 lab=trim1_b}
@@ -486,12 +488,12 @@ N 720 420 720 540 {lab=bank_n1}
 N 720 420 760 420 {lab=bank_n1}
 N 720 600 760 600 {lab=bank_n1}
 N 760 600 760 420 {lab=bank_n1}
-C {pfet.sym} 840 360 0 0 {name=Mnor_n2_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 840 450 0 0 {name=Mnor_n2_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 840 360 0 0 {name=Mnor_n2_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 840 450 0 0 {name=Mnor_n2_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 840 570 0 0 {name=Mnor_n2_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 920 570 0 0 {name=Mnor_n2_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1020 360 0 0 {name=Mline_n2_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1020 480 0 0 {name=Mline_n2_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1020 360 0 0 {name=Mline_n2_p w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1020 480 0 0 {name=Mline_n2_n w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1120 570 0 0 {name=Munit_n2 w=0.15u l=0.23u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 820 360 0 0 {name=l255 lab=trim7}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l256 lab=trim2_b}
@@ -526,12 +528,12 @@ N 1140 420 1140 540 {lab=bank_n2}
 N 1140 420 1180 420 {lab=bank_n2}
 N 1140 600 1180 600 {lab=bank_n2}
 N 1180 600 1180 420 {lab=bank_n2}
-C {pfet.sym} 1260 360 0 0 {name=Mnor_n3_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1260 450 0 0 {name=Mnor_n3_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1260 360 0 0 {name=Mnor_n3_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1260 450 0 0 {name=Mnor_n3_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1260 570 0 0 {name=Mnor_n3_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1340 570 0 0 {name=Mnor_n3_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1440 360 0 0 {name=Mline_n3_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1440 480 0 0 {name=Mline_n3_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1440 360 0 0 {name=Mline_n3_p w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1440 480 0 0 {name=Mline_n3_n w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1540 570 0 0 {name=Munit_n3 w=0.15u l=0.23u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 1240 360 0 0 {name=l277 lab=trim7}
 C {devices/lab_pin.sym} 1240 450 0 0 {name=l278 lab=trim3_b}
@@ -566,12 +568,12 @@ N 1560 420 1560 540 {lab=bank_n3}
 N 1560 420 1600 420 {lab=bank_n3}
 N 1560 600 1600 600 {lab=bank_n3}
 N 1600 600 1600 420 {lab=bank_n3}
-C {pfet.sym} 1680 360 0 0 {name=Mnor_n4_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1680 450 0 0 {name=Mnor_n4_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1680 360 0 0 {name=Mnor_n4_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1680 450 0 0 {name=Mnor_n4_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1680 570 0 0 {name=Mnor_n4_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1760 570 0 0 {name=Mnor_n4_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 1860 360 0 0 {name=Mline_n4_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 1860 480 0 0 {name=Mline_n4_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 1860 360 0 0 {name=Mline_n4_p w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 1860 480 0 0 {name=Mline_n4_n w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 1960 570 0 0 {name=Munit_n4 w=0.15u l=0.23u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 1660 360 0 0 {name=l299 lab=trim7}
 C {devices/lab_pin.sym} 1660 450 0 0 {name=l300 lab=trim4_b}
@@ -606,12 +608,12 @@ N 1980 420 1980 540 {lab=bank_n4}
 N 1980 420 2020 420 {lab=bank_n4}
 N 1980 600 2020 600 {lab=bank_n4}
 N 2020 600 2020 420 {lab=bank_n4}
-C {pfet.sym} 2100 360 0 0 {name=Mnor_n5_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2100 450 0 0 {name=Mnor_n5_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2100 360 0 0 {name=Mnor_n5_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2100 450 0 0 {name=Mnor_n5_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2100 570 0 0 {name=Mnor_n5_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2180 570 0 0 {name=Mnor_n5_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2280 360 0 0 {name=Mline_n5_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 2280 480 0 0 {name=Mline_n5_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2280 360 0 0 {name=Mline_n5_p w=0.3u l=0.13u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 2280 480 0 0 {name=Mline_n5_n w=0.3u l=0.13u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2380 570 0 0 {name=Munit_n5 w=0.15u l=0.23u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 2080 360 0 0 {name=l321 lab=trim7}
 C {devices/lab_pin.sym} 2080 450 0 0 {name=l322 lab=trim5_b}
@@ -646,12 +648,12 @@ N 2400 420 2400 540 {lab=bank_n5}
 N 2400 420 2440 420 {lab=bank_n5}
 N 2400 600 2440 600 {lab=bank_n5}
 N 2440 600 2440 420 {lab=bank_n5}
-C {pfet.sym} 2520 360 0 0 {name=Mnor_n6_pa w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2520 450 0 0 {name=Mnor_n6_pb w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2520 360 0 0 {name=Mnor_n6_pa w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2520 450 0 0 {name=Mnor_n6_pb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2520 570 0 0 {name=Mnor_n6_na w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2600 570 0 0 {name=Mnor_n6_nb w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {pfet.sym} 2700 360 0 0 {name=Mline_n6_p w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {nfet.sym} 2700 480 0 0 {name=Mline_n6_n w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {pfet.sym} 2700 360 0 0 {name=Mline_n6_p w=0.3u l=0.13u ng=1 m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {nfet.sym} 2700 480 0 0 {name=Mline_n6_n w=0.3u l=0.13u ng=1 m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {nfet.sym} 2800 570 0 0 {name=Munit_n6 w=0.15u l=0.23u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {devices/lab_pin.sym} 2500 360 0 0 {name=l343 lab=trim7}
 C {devices/lab_pin.sym} 2500 450 0 0 {name=l344 lab=trim6_b}
