@@ -5,15 +5,18 @@
 .param vdiff = 0
 
 * Fast mode by default. A low-noise run sets lownoise_level = 1, the
-* 8 MHz clock and a later read. The read and stop times reach .control
-* through .csparam.
+* 8 MHz clock and a later read. The first evaluation edge comes 15.625 ns
+* in at either clock: a low-noise reset of 62.5 ns gave the same trips to
+* 3 uV (tt, trim 8'h80 and 8'hC0) in 1.75 times the run time. The read and
+* stop times reach .control through .csparam.
 .param lownoise_level = 0
 .param clock_period   = 31.25n
 .param read_delay     = 6n
+.param first_edge     = 15.625n
 .param halvings       = 12
 .csparam halvings = {halvings}
-.csparam t_read = {clock_period/2 + read_delay}
-.csparam t_stop = {clock_period/2 + read_delay + 0.375n}
+.csparam t_read = {first_edge + read_delay}
+.csparam t_stop = {first_edge + read_delay + 0.375n}
 
 * ------------------------------------------------------------------------
 * Supply, clock and controls
@@ -25,8 +28,8 @@ vss      vss          0  0
 .param trim_code = 128
 .include $ROOT/benches/trim_code.inc
 
-* First evaluation edge (clk falling, 50%) half a period in, 15.625 ns at 32 MHz
-vclk     clk_drive    0  pulse({vdd} 0 {clock_period/2 - 0.125n} 0.25n 0.25n {clock_period/2 - 0.25n} {clock_period})
+* First evaluation edge (clk falling, 50%) at first_edge
+vclk     clk_drive    0  pulse({vdd} 0 {first_edge - 0.125n} 0.25n 0.25n {clock_period/2 - 0.25n} {clock_period})
 rclk     clk_drive    clk  50
 
 ven      en_drive     0  {vdd}
