@@ -18,7 +18,8 @@ set cascode_l       0.13
 set cascode_fingers 2
 set tail_low_w      0.5
 set tail_low_l      2.0
-set tail_fast_w     0.5
+# Fast tail widened to 0.7 um for the trim banks' load on di
+set tail_fast_w     0.7
 set tail_fast_l     0.5
 set gate_n_w        0.5
 set gate_n_l        0.13
@@ -53,8 +54,16 @@ set release_drv_p_w 1.0
 set release_drv_p_l 0.13
 set release_drv_n_w 0.5
 set release_drv_n_l 0.13
-set cint_side       3.0
-set clow_side       4.4
+# Clow side 3.6 um for a noise ratio near 0.6 in low-noise mode
+set clow_side       3.6
+# Trim unit 0.15/0.23 um, about 0.3 mV at tt in fast mode, 2^k in bit k
+set unit_w          0.15
+set unit_l          0.23
+# Bit-line NANDs and sign inverter at minimum, static during a conversion
+set nand_w          0.3
+set nand_l          0.13
+set sign_w          0.3
+set sign_l          0.13
 
 # ------------------------------------------------------------------------
 # Drawing helpers
@@ -103,6 +112,11 @@ proc stack {x y} {
 proc label_on {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
+}
+
+# Ports are numbered in the order they are made.
+proc port_on {name layer x y} {
+    label_on $name $layer $x $y
     port make
 }
 
@@ -128,9 +142,11 @@ proc device {name kind w l nf x y {flip 0} {options {}}} {
     set cell [dict get $generated $kind$parameters]
 
     # A gate contact on one end only moves the channel off the origin by
-    # half the difference of poly reach, 0.095 um.
+    # half the difference of poly reach. That is 0.095 um, or 0.135 um on a
+    # 0.15 um finger, whose widened contacts push the gate contact out.
     set ends [dict merge {topc 1 botc 1} $options]
-    set y [expr {$y - 0.095 * ([dict get $ends botc] - [dict get $ends topc])}]
+    set shift [expr {$w < 0.3 ? 0.135 : 0.095}]
+    set y [expr {$y - $shift * ([dict get $ends botc] - [dict get $ends topc])}]
     box 0 0 0 0
     getcell $cell {*}[dict get {0 {} 1 h 90 90} $flip] child 0 0 parent [um $x] [um $y]
     identify $name
@@ -176,6 +192,12 @@ proc gate_via {x y direction {wide 0}} {
     return $y
 }
 
+# Poly contact drawn by hand where a generated one would crowd its neighbours
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc   [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
 # Device via to a metal3 track
 proc stub {x y0 y1} {
     set up [expr {$y1 > $y0 ? 1 : -1}]
@@ -192,7 +214,6 @@ box 0 0 0 0
 # Floorplan (um), mirrored about x = 0
 # ------------------------------------------------------------------------
 set cap_y           3.2
-set cint_x          2.7
 set clow_x          8.1
 set tail_row_y      9.0
 set pair_y          [expr {$tail_row_y + 5.6}]
@@ -244,6 +265,25 @@ set evalb_top_t     [expr {$top_row_y + 1.6}]
 set lownoise_top_t  [expr {$top_row_y + 2.1}]
 set eval_fast_top_t [expr {$top_row_y - 1.4}]
 
+# Offset trim below the capacitors: unit rows, then the NAND row and
+# the trim input tracks
+set bank_y          6.4
+set bank_pitch      1.1
+set bank_x          1.0
+set row_fingers     16
+set vdd_trim_y      [expr {$bank_y - 8 * $bank_pitch}]
+set nand_p_y        [expr {$vdd_trim_y - 0.8}]
+set nand_n_y        [expr {$nand_p_y - 1.7}]
+set sign_y          [expr {$nand_n_y + 0.5}]
+set trim_gate_y     [expr {$nand_n_y + 0.95}]
+set bank_turn_y     [expr {$nand_n_y + 1.5}]
+set vss_trim_y      [expr {$nand_n_y - 0.9}]
+set trim_track_y    [expr {$vss_trim_y - 0.6}]
+
+# Distance of each bit's NAND from x = 0, bit 0 first. The gap between
+# 6.4 and 9.4 keeps the bit lines clear of the di stacks.
+set nand_x          {12.6 11.0 9.4 6.4 4.8 3.2 1.6}
+
 # Metal4 trunks
 set low_trunk_x     7.4
 set di_x            8.2
@@ -252,6 +292,8 @@ set eval_fast_x     11.0
 set evalb_x         11.6
 set lownoise_x      12.2
 set eval_x          12.8
+# The trim logic's vdd comes down the right edge, away from di
+set vdd_trunk_x     13.4
 
 # ------------------------------------------------------------------------
 # Input pair: dummy, A^n, B^2n, A^n, dummy on one diffusion
@@ -426,22 +468,21 @@ horizontal metal3 $lownoise_t  $balance_x $lownoise_x
 horizontal metal3 $evalb_t     $balance_x $evalb_x
 
 # ------------------------------------------------------------------------
-# Integration and low-noise capacitors
+# Low-noise capacitors
 # ------------------------------------------------------------------------
-set cint_half [expr {$cint_side / 2.0 + 0.6}]
+# The integration trunk runs on down past the capacitor to the trim rows.
 set clow_half [expr {$clow_side / 2.0 + 0.6}]
+set di_gate_y [expr {$bank_y - 7 * $bank_pitch + 0.44}]
 foreach side {p n} s {-1 1} {
-    capacitor Cint_$side $cint_side [expr {$s * $cint_x}] $cap_y
     capacitor Clow_$side $clow_side [expr {$s * $clow_x}] $cap_y
 
-    # Top plates up to the integration trunk
-    horizontal metal6 $cap_y [expr {$s * $cint_x}] [expr {$s * $clow_x}] 1.64
+    # Top plate up to the integration trunk
     set landing [expr {$cap_y + $clow_half + 0.8}]
     vertical metal6 [expr {$s * $di_x}] $cap_y $landing 1.64
     rect via5 [expr {$s * $di_x - 0.31}] [expr {$landing - 0.31}] \
         [expr {$s * $di_x + 0.31}] [expr {$landing + 0.31}]
     via via4 [expr {$s * $di_x}] $landing
-    vertical metal4 [expr {$s * $di_x}] $landing $di_top_t
+    vertical metal4 [expr {$s * $di_x}] $di_gate_y $di_top_t
 
     # Clow bottom plate, tab clear of the MIM (MIM.i)
     set tab_y [expr {$cap_y + $clow_half + 0.4}]
@@ -449,14 +490,6 @@ foreach side {p n} s {-1 1} {
         [expr {$s * $low_trunk_x + 0.15}] [expr {$tab_y + 0.15}]
     via via4 [expr {$s * $low_trunk_x}] $tab_y
     vertical metal4 [expr {$s * $low_trunk_x}] $tab_y $low_top_t
-
-    # Cint bottom plate to the substrate rail
-    set x [expr {$s * ($cint_x - 1.7)}]
-    set y [expr {$vss_low_y - 0.6}]
-    vertical metal5 $x [expr {$cap_y + $cint_half - 0.3}] $y
-    stack $x $y
-    via via4 $x $y
-    vertical metal1 $x $y $vss_low_y
 }
 
 # ------------------------------------------------------------------------
@@ -550,8 +583,7 @@ set contact_y [dict create n [expr {$second_row_y + 1.0}] p [expr {$second_row_y
 foreach net {outn outp} s {-1 1} {
     set x [expr {$s * $latch_x}]
     set y [dict get $contact_y [string index $net end]]
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc   [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    poly_contact $x $y
     set drain [expr {-$s * ($latch_x + $latch_n_dx)}]
     horizontal metal1 $y $x $drain
     via via1 $drain $y
@@ -662,8 +694,10 @@ set y [expr {$vss_high_y + 0.55}]
 via via1 $vdd_x $y
 rect metal2 [expr {$vdd_x - 0.2}] [expr {$y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$y + 0.2}]
 via via2 $vdd_x $y
-horizontal metal3 $y $cascode_x $vdd_x
+horizontal metal3 $y $cascode_x $vdd_trunk_x
 via via3 $cascode_x $y
+via via3 $vdd_trunk_x $y
+vertical metal4 $vdd_trunk_x $vdd_trim_y $y
 
 # ------------------------------------------------------------------------
 # Control trunks
@@ -709,17 +743,155 @@ rect nsc [expr {-$well_x + 0.7}] [expr {$vdd_y - 0.08}] [expr {$well_x - 0.7}] [
 horizontal metal1 $vdd_y -$cascode_x $cascode_x 0.3
 
 # ------------------------------------------------------------------------
-# Labels on metal in the top cell
+# Offset trim: unit rows, mirrored about x = 0
 # ------------------------------------------------------------------------
-label_on inp      metal3 0 $inp_t
-label_on inn      metal3 0 $inn_t
-label_on eval     metal4 $eval_x [expr {$pair_y - 1.5}]
-label_on evalb    metal4 $evalb_x $pair_y
-label_on lownoise metal4 $lownoise_x [expr {$pair_y + 1.5}]
-label_on outp     metal2 [expr {-($latch_x + $latch_n_dx)}] [expr {$pmos_row_y - 1.5}]
-label_on outn     metal2 [expr {$latch_x + $latch_n_dx}] [expr {$pmos_row_y - 1.5}]
-label_on vdd      metal1 [expr {$well_x - 0.6}] $vdd_y
-label_on vss      metal1 $rail_x $vss_low_y
+# Row 0 holds bits 3 to 0 from the inner end out, and bits 4 to 6 fill
+# whole rows. Every finger's gate is on the row's gate strip and its source
+# and drain on the bit's strip, where the bit line drops from metal2.
+set unit_pitch [expr {$unit_l + 0.44}]
+set bank_rows  {{3 2 1 0} 4 5 5 6 6 6 6}
+set bank_top   [dict create]
+foreach side {p n} s {-1 1} {
+    set row 0
+    foreach bits $bank_rows {
+        set y [expr {$bank_y - $row * $bank_pitch}]
+        set start $bank_x
+        foreach k $bits {
+            set nf [expr {min(1 << $k, $row_fingers)}]
+            set half [expr {$nf * $unit_pitch / 2.0}]
+            set centre [expr {$start + 0.15 + $half}]
+            device Munit_$side${k}_$row sg13_lv_nmos $unit_w $unit_l $nf [expr {$s * $centre}] $y 0 {topc 1 botc 0}
+            horizontal metal1 $y [expr {$s * ($centre - $half)}] [expr {$s * ($centre + $half)}] 0.16
+            via via1 [expr {$s * [lindex $nand_x $k]}] [expr {$y - 0.07}]
+            if {![dict exists $bank_top $k]} {
+                dict set bank_top $k $y
+            }
+            set end [expr {$centre + $half}]
+            set start [expr {$end + 0.4}]
+        }
+
+        # Gate strip, tied to the integration trunk. At 0.3 um it is no wide
+        # line, so 0.21 um from the source and drain strip holds (M1.e).
+        set first [expr {$bank_x + 0.15 + $unit_pitch / 2.0 - 0.13}]
+        set last [expr {$end - $unit_pitch / 2.0 + 0.13}]
+        rect metal1 [expr {$s * $first}] [expr {$y + 0.29}] [expr {$s * $last}] [expr {$y + 0.59}]
+        stack [expr {$s * $di_x}] [expr {$y + 0.44}]
+        incr row
+    }
+}
+
+# ------------------------------------------------------------------------
+# Offset trim: bit-line NANDs and the sign inverter
+# ------------------------------------------------------------------------
+# NMOS stack below, PMOS pair above, gates joined in poly between them.
+# The inner gates take the sign from one metal1 line per bank. The outer
+# gates take the bit from its track below. The bit line turns up between
+# the two contacts to the unit rows.
+set nand_pitch [expr {$nand_l + 0.38}]
+set trim_edge  [expr {[lindex $nand_x 0] + 0.9}]
+foreach side {p n} s {-1 1} {
+    foreach u $nand_x k {0 1 2 3 4 5 6} {
+        set x [expr {$s * $u}]
+        set inner [expr {$x - $s * $nand_pitch}]
+        set outer [expr {$x + $s * $nand_pitch}]
+        device Mnand_$side${k}_n sg13_lv_nmos $nand_w $nand_l 2 $x $nand_n_y 0 {topc 0 botc 0}
+        device Mnand_$side${k}_p sg13_lv_pmos $nand_w $nand_l 2 $x $nand_p_y 0 {topc 0 botc 0}
+
+        set sign_gate [expr {$x - $s * $nand_pitch / 2.0}]
+        set bit_gate  [expr {$x + $s * $nand_pitch / 2.0}]
+        foreach gx [list $sign_gate $bit_gate] y [list $sign_y $trim_gate_y] {
+            rect poly [expr {$gx - $nand_l / 2.0}] [expr {$nand_n_y + 0.15}] \
+                [expr {$gx + $nand_l / 2.0}] [expr {$nand_p_y - 0.15}]
+            poly_contact $gx $y
+        }
+        via via1 $bit_gate $trim_gate_y
+        via_pad $bit_gate $trim_gate_y 0
+        stub $bit_gate $trim_gate_y [expr {$trim_track_y - 0.5 * (7 - $k)}]
+
+        # Bit line
+        via via1 $inner $nand_n_y
+        via via1 $x $nand_p_y
+        vertical metal2 $inner $nand_n_y $bank_turn_y
+        horizontal metal2 $bank_turn_y $inner $x
+        vertical metal2 $x $bank_turn_y [expr {[dict get $bank_top $k] - 0.07}]
+
+        # The stack's middle node gets metal1 to 0.09 um2 (M1.d)
+        rect metal1 [expr {$x - 0.13}] [expr {$nand_n_y - 0.27}] [expr {$x + 0.13}] $nand_n_y
+        rect metal1 [expr {$outer - 0.13}] $vss_trim_y [expr {$outer + 0.13}] $nand_n_y
+        foreach source [list $inner $outer] {
+            rect metal1 [expr {$source - 0.13}] $nand_p_y [expr {$source + 0.13}] $vdd_trim_y
+        }
+    }
+}
+
+# Sign inverter at x = 0, trim7 in on the p side, trim7_b out to the n side
+set sign_dx [sd_offset $sign_l]
+set sign_gate_x -0.6
+device Msign_n sg13_lv_nmos $sign_w $sign_l 1 0 $nand_n_y 1 {topc 0 botc 0}
+device Msign_p sg13_lv_pmos $sign_w $sign_l 1 0 $nand_p_y 1 {topc 0 botc 0}
+rect poly [expr {-$sign_l / 2.0}] [expr {$nand_n_y + 0.15}] [expr {$sign_l / 2.0}] [expr {$nand_p_y - 0.15}]
+rect poly [expr {$sign_gate_x - 0.15}] [expr {$sign_y - 0.15}] 0 [expr {$sign_y + 0.15}]
+poly_contact $sign_gate_x $sign_y
+via via1 $sign_gate_x $sign_y
+via_pad $sign_gate_x $sign_y 0
+stub $sign_gate_x $sign_y $trim_track_y
+rect metal1 [expr {$sign_dx - 0.13}] $nand_n_y [expr {$sign_dx + 0.13}] $nand_p_y
+rect metal1 [expr {-$sign_dx - 0.13}] $vss_trim_y [expr {-$sign_dx + 0.13}] $nand_n_y
+rect metal1 [expr {-$sign_dx - 0.13}] $nand_p_y [expr {-$sign_dx + 0.13}] $vdd_trim_y
+
+set sign_end [expr {[lindex $nand_x 0] - $nand_pitch / 2.0}]
+horizontal metal1 $sign_y $sign_gate_x -$sign_end
+horizontal metal1 $sign_y $sign_dx $sign_end
+
+# Trim supply rails, vdd from the edge trunk, vss up the centre
+horizontal metal1 $vss_trim_y -$trim_edge $trim_edge 0.3
+box [um [expr {-$trim_edge + 0.3}]] [um [expr {$vss_trim_y - 0.08}]] \
+    [um [expr {$trim_edge - 0.3}]] [um [expr {$vss_trim_y + 0.08}]]
+sg13g2::subconn_draw
+stack 0 $vss_trim_y
+vertical metal4 0 $vss_trim_y [expr {$vss_low_y - 0.6}]
+stack 0 [expr {$vss_low_y - 0.6}]
+vertical metal1 0 [expr {$vss_low_y - 0.6}] $vss_low_y
+
+horizontal metal1 $vdd_trim_y -$trim_edge $trim_edge 0.3
+stack $vdd_trunk_x $vdd_trim_y
+rect nsd [expr {-$trim_edge + 0.1}] [expr {$vdd_trim_y - 0.3}] [expr {$trim_edge - 0.1}] [expr {$vdd_trim_y + 0.3}]
+rect nsc [expr {-$trim_edge + 0.3}] [expr {$vdd_trim_y - 0.08}] [expr {$trim_edge - 0.3}] [expr {$vdd_trim_y + 0.08}]
+rect nwell [expr {-$trim_edge - 0.3}] [expr {$nand_n_y + 1.0}] [expr {$trim_edge + 0.3}] [expr {$vdd_trim_y + 0.55}]
+
+# Trim tracks, trim7 at the top, each taken down to the cell edge on metal4
+set trim_bottom [expr {$trim_track_y - 4.0}]
+foreach k {7 6 5 4 3 2 1 0} {
+    set j [expr {7 - $k}]
+    set y [expr {$trim_track_y - 0.5 * $j}]
+    set x [expr {-1.75 + 0.5 * $j}]
+    if {$k == 7} {
+        horizontal metal3 $y $sign_gate_x $x
+    } else {
+        set reach [expr {[lindex $nand_x $k] + $nand_pitch / 2.0}]
+        horizontal metal3 $y -$reach $reach
+    }
+    via via3 $x $y
+    vertical metal4 $x $y $trim_bottom
+    set trim_port_x($k) $x
+}
+
+# ------------------------------------------------------------------------
+# Ports in the subcircuit's order, then internal labels
+# ------------------------------------------------------------------------
+port_on inp      metal3 0 $inp_t
+port_on inn      metal3 0 $inn_t
+port_on eval     metal4 $eval_x [expr {$pair_y - 1.5}]
+port_on evalb    metal4 $evalb_x $pair_y
+port_on lownoise metal4 $lownoise_x [expr {$pair_y + 1.5}]
+port_on outp     metal2 [expr {-($latch_x + $latch_n_dx)}] [expr {$pmos_row_y - 1.5}]
+port_on outn     metal2 [expr {$latch_x + $latch_n_dx}] [expr {$pmos_row_y - 1.5}]
+port_on vdd      metal1 [expr {$well_x - 0.6}] $vdd_y
+port_on vss      metal1 $rail_x $vss_low_y
+foreach k {7 6 5 4 3 2 1 0} {
+    port_on trim$k metal4 $trim_port_x($k) $trim_bottom
+}
+
 label_on di_p     metal4 -$di_x $pair_y
 label_on di_n     metal4 $di_x $pair_y
 label_on cas_p    metal3 0 $cas_p_t
