@@ -59,11 +59,18 @@ set clow_side       3.6
 # Trim unit 0.15/0.23 um, about 0.3 mV at tt in fast mode, 2^k in bit k
 set unit_w          0.15
 set unit_l          0.23
-# Bit-line NANDs and sign inverter at minimum, static during a conversion
-set nand_w          0.3
-set nand_l          0.13
+# Select NORs, bit and sign inverters at minimum, as the lines are static
+# during a conversion
+set nor_w           0.3
+set nor_l           0.13
+set bit_w           0.3
+set bit_l           0.13
 set sign_w          0.3
 set sign_l          0.13
+# Line inverters at minimum too. Each line has its own inverter, so it sees
+# one transistor in either state.
+set line_w          0.3
+set line_l          0.13
 
 # ------------------------------------------------------------------------
 # Drawing helpers
@@ -265,24 +272,49 @@ set evalb_top_t     [expr {$top_row_y + 1.6}]
 set lownoise_top_t  [expr {$top_row_y + 2.1}]
 set eval_fast_top_t [expr {$top_row_y - 1.4}]
 
-# Offset trim below the capacitors: unit rows, then the NAND row and
-# the trim input tracks
+# Offset trim below the capacitors: unit rows, line inverters, select
+# NORs upside down on a shared vss rail, the trim tracks, bit inverters
 set bank_y          6.4
 set bank_pitch      1.1
 set bank_x          1.0
 set row_fingers     16
 set vdd_trim_y      [expr {$bank_y - 8 * $bank_pitch}]
-set nand_p_y        [expr {$vdd_trim_y - 0.8}]
-set nand_n_y        [expr {$nand_p_y - 1.7}]
-set sign_y          [expr {$nand_n_y + 0.5}]
-set trim_gate_y     [expr {$nand_n_y + 0.95}]
-set bank_turn_y     [expr {$nand_n_y + 1.5}]
-set vss_trim_y      [expr {$nand_n_y - 0.9}]
-set trim_track_y    [expr {$vss_trim_y - 0.6}]
+set line_p_y        [expr {$vdd_trim_y - 0.8}]
+set line_n_y        [expr {$line_p_y - 1.2}]
+set line_gate_y     [expr {$line_n_y + 0.6}]
+set vss_trim_y      [expr {$line_n_y - 0.9}]
+set nor_n_y         [expr {$vss_trim_y - 0.9}]
+set sign_y          [expr {$nor_n_y - 0.5}]
+set bit_gate_y      [expr {$nor_n_y - 0.95}]
+set select_y        [expr {$nor_n_y - 1.45}]
+set nor_p_y         [expr {$nor_n_y - 2.0}]
+set vdd_bit_y       [expr {$nor_p_y - 0.8}]
+set bit_p_y         [expr {$vdd_bit_y - 0.8}]
+set bit_n_y         [expr {$bit_p_y - 1.2}]
+set bit_in_y        [expr {$bit_n_y + 0.6}]
+set vss_bit_y       [expr {$bit_n_y - 0.9}]
+set bit_port_y      [expr {$vss_bit_y - 0.9}]
+set trim_bottom     [expr {$bit_port_y - 0.6}]
 
-# Distance of each bit's NAND from x = 0, bit 0 first. The gap between
-# 6.4 and 9.4 keeps the bit lines clear of the di stacks.
-set nand_x          {12.6 11.0 9.4 6.4 4.8 3.2 1.6}
+# Metal3 tracks, trim7 on top and trim6_b to trim0_b below it
+set trim_track_y    [expr {$nor_p_y - 0.4}]
+set track_y         [dict create 7 $trim_track_y]
+foreach k {6 5 4 3 2 1 0} {
+    dict set track_y $k [expr {$trim_track_y - 0.6 - 0.5 * (6 - $k)}]
+}
+
+# Distance of each bank line from x = 0, bit 0 first. The gap between
+# 6.4 and 9.4 keeps the lines clear of the di stacks.
+set line_x          {12.6 11.0 9.4 6.4 4.8 3.2 1.6}
+set trim_edge       13.75
+
+# Bit inverters, bit 0 first. Bit 6 stays inside its short track, and the
+# vss and trim7 columns at x = 0 and 0.6 are kept clear.
+set bit_x           {4.1 3.0 1.9 0.8 -3.0 -1.9 -0.8}
+set bit_edge        4.8
+set sign_gate_x     0.6
+set trim7_x         -4.4
+set vdd_link_x      1.1
 
 # Metal4 trunks
 set low_trunk_x     7.4
@@ -762,7 +794,7 @@ foreach side {p n} s {-1 1} {
             set centre [expr {$start + 0.15 + $half}]
             device Munit_$side${k}_$row sg13_lv_nmos $unit_w $unit_l $nf [expr {$s * $centre}] $y 0 {topc 1 botc 0}
             horizontal metal1 $y [expr {$s * ($centre - $half)}] [expr {$s * ($centre + $half)}] 0.16
-            via via1 [expr {$s * [lindex $nand_x $k]}] [expr {$y - 0.07}]
+            via via1 [expr {$s * [lindex $line_x $k]}] [expr {$y - 0.07}]
             if {![dict exists $bank_top $k]} {
                 dict set bank_top $k $y
             }
@@ -781,100 +813,162 @@ foreach side {p n} s {-1 1} {
 }
 
 # ------------------------------------------------------------------------
-# Offset trim: bit-line NANDs and the sign inverter
+# Offset trim: line inverters and select NORs, mirrored
 # ------------------------------------------------------------------------
-# NMOS stack below, PMOS pair above, gates joined in poly between them.
-# The inner gates take the sign from one metal1 line per bank. The outer
-# gates take the bit from its track below. The bit line turns up between
-# the two contacts to the unit rows.
-set nand_pitch [expr {$nand_l + 0.38}]
-set trim_edge  [expr {[lindex $nand_x 0] + 0.9}]
+# Each column hangs from its bank line, with source and drain columns on
+# the line and 0.51 and 1.02 um outward. The NOR is drawn upside down to
+# share the vss rail with the line inverter, and its select output rises
+# in the middle column to the line inverter's gate.
+set gate_pitch [expr {$nor_l + 0.38}]
 foreach side {p n} s {-1 1} {
-    foreach u $nand_x k {0 1 2 3 4 5 6} {
-        set x [expr {$s * $u}]
-        set inner [expr {$x - $s * $nand_pitch}]
-        set outer [expr {$x + $s * $nand_pitch}]
-        device Mnand_$side${k}_n sg13_lv_nmos $nand_w $nand_l 2 $x $nand_n_y 0 {topc 0 botc 0}
-        device Mnand_$side${k}_p sg13_lv_pmos $nand_w $nand_l 2 $x $nand_p_y 0 {topc 0 botc 0}
+    foreach u $line_x k {0 1 2 3 4 5 6} {
+        set inner     [expr {$s * $u}]
+        set middle    [expr {$s * ($u + $gate_pitch)}]
+        set outer     [expr {$s * ($u + 2 * $gate_pitch)}]
+        set sign_gate [expr {($inner + $middle) / 2.0}]
+        set bit_gate  [expr {($middle + $outer) / 2.0}]
 
-        set sign_gate [expr {$x - $s * $nand_pitch / 2.0}]
-        set bit_gate  [expr {$x + $s * $nand_pitch / 2.0}]
-        foreach gx [list $sign_gate $bit_gate] y [list $sign_y $trim_gate_y] {
-            rect poly [expr {$gx - $nand_l / 2.0}] [expr {$nand_n_y + 0.15}] \
-                [expr {$gx + $nand_l / 2.0}] [expr {$nand_p_y - 0.15}]
-            poly_contact $gx $y
+        # Line inverter
+        device Mline_$side${k}_p sg13_lv_pmos $line_w $line_l 1 $sign_gate $line_p_y 0 {topc 0 botc 0}
+        device Mline_$side${k}_n sg13_lv_nmos $line_w $line_l 1 $sign_gate $line_n_y 0 {topc 0 botc 0}
+        rect poly [expr {$sign_gate - $line_l / 2.0}] [expr {$line_n_y + 0.15}] \
+            [expr {$sign_gate + $line_l / 2.0}] [expr {$line_p_y - 0.15}]
+        rect poly $sign_gate [expr {$line_gate_y - 0.15}] $middle [expr {$line_gate_y + 0.15}]
+        poly_contact $middle $line_gate_y
+        via via1 $middle $line_gate_y
+        rect metal1 [expr {$middle - 0.13}] $line_p_y [expr {$middle + 0.13}] $vdd_trim_y
+        rect metal1 [expr {$middle - 0.13}] $vss_trim_y [expr {$middle + 0.13}] $line_n_y
+
+        # Bank line
+        via via1 $inner $line_n_y
+        via via1 $inner $line_p_y
+        vertical metal2 $inner $line_n_y [expr {[dict get $bank_top $k] - 0.07}]
+
+        # Select NOR
+        device Mnor_$side${k}_n sg13_lv_nmos $nor_w $nor_l 2 $middle $nor_n_y 0 {topc 0 botc 0}
+        device Mnor_$side${k}_p sg13_lv_pmos $nor_w $nor_l 2 $middle $nor_p_y 0 {topc 0 botc 0}
+        foreach x [list $sign_gate $bit_gate] {
+            rect poly [expr {$x - $nor_l / 2.0}] [expr {$nor_p_y + 0.15}] \
+                [expr {$x + $nor_l / 2.0}] [expr {$nor_n_y - 0.15}]
         }
-        via via1 $bit_gate $trim_gate_y
-        via_pad $bit_gate $trim_gate_y 0
-        stub $bit_gate $trim_gate_y [expr {$trim_track_y - 0.5 * (7 - $k)}]
-
-        # Bit line
-        via via1 $inner $nand_n_y
-        via via1 $x $nand_p_y
-        vertical metal2 $inner $nand_n_y $bank_turn_y
-        horizontal metal2 $bank_turn_y $inner $x
-        vertical metal2 $x $bank_turn_y [expr {[dict get $bank_top $k] - 0.07}]
-
-        # The stack's middle node gets metal1 to 0.09 um2 (M1.d)
-        rect metal1 [expr {$x - 0.13}] [expr {$nand_n_y - 0.27}] [expr {$x + 0.13}] $nand_n_y
-        rect metal1 [expr {$outer - 0.13}] $vss_trim_y [expr {$outer + 0.13}] $nand_n_y
-        foreach source [list $inner $outer] {
-            rect metal1 [expr {$source - 0.13}] $nand_p_y [expr {$source + 0.13}] $vdd_trim_y
+        poly_contact $sign_gate $sign_y
+        rect poly $bit_gate [expr {$bit_gate_y - 0.15}] $outer [expr {$bit_gate_y + 0.15}]
+        poly_contact $outer $bit_gate_y
+        via via1 $outer $bit_gate_y
+        via_pad $outer $bit_gate_y 0
+        stub $outer $bit_gate_y [dict get $track_y $k]
+        foreach x [list $inner $outer] {
+            rect metal1 [expr {$x - 0.13}] $nor_n_y [expr {$x + 0.13}] $vss_trim_y
         }
+        rect metal1 [expr {$inner - 0.13}] $vdd_bit_y [expr {$inner + 0.13}] $nor_p_y
+
+        # The series node gets metal1 to 0.09 um2 (M1.d)
+        rect metal1 [expr {$middle - 0.13}] [expr {$nor_p_y - 0.27}] [expr {$middle + 0.13}] $nor_p_y
+
+        # Select
+        rect metal1 [expr {$outer - 0.13}] $nor_p_y [expr {$outer + 0.13}] $select_y
+        horizontal metal1 $select_y $middle $outer
+        via via1 $middle $select_y
+        via via1 $middle $nor_n_y
+        vertical metal2 $middle $select_y $line_gate_y
     }
 }
 
-# Sign inverter at x = 0, trim7 in on the p side, trim7_b out to the n side
+# Sign inverter at x = 0 between the NOR rows, trim7 in on the n side and
+# trim7_b out on the p side
 set sign_dx [sd_offset $sign_l]
-set sign_gate_x -0.6
-device Msign_n sg13_lv_nmos $sign_w $sign_l 1 0 $nand_n_y 1 {topc 0 botc 0}
-device Msign_p sg13_lv_pmos $sign_w $sign_l 1 0 $nand_p_y 1 {topc 0 botc 0}
-rect poly [expr {-$sign_l / 2.0}] [expr {$nand_n_y + 0.15}] [expr {$sign_l / 2.0}] [expr {$nand_p_y - 0.15}]
-rect poly [expr {$sign_gate_x - 0.15}] [expr {$sign_y - 0.15}] 0 [expr {$sign_y + 0.15}]
+device Msign_n sg13_lv_nmos $sign_w $sign_l 1 0 $nor_n_y 0 {topc 0 botc 0}
+device Msign_p sg13_lv_pmos $sign_w $sign_l 1 0 $nor_p_y 0 {topc 0 botc 0}
+rect poly [expr {-$sign_l / 2.0}] [expr {$nor_p_y + 0.15}] [expr {$sign_l / 2.0}] [expr {$nor_n_y - 0.15}]
+rect poly 0 [expr {$sign_y - 0.15}] $sign_gate_x [expr {$sign_y + 0.15}]
 poly_contact $sign_gate_x $sign_y
 via via1 $sign_gate_x $sign_y
 via_pad $sign_gate_x $sign_y 0
 stub $sign_gate_x $sign_y $trim_track_y
-rect metal1 [expr {$sign_dx - 0.13}] $nand_n_y [expr {$sign_dx + 0.13}] $nand_p_y
-rect metal1 [expr {-$sign_dx - 0.13}] $vss_trim_y [expr {-$sign_dx + 0.13}] $nand_n_y
-rect metal1 [expr {-$sign_dx - 0.13}] $nand_p_y [expr {-$sign_dx + 0.13}] $vdd_trim_y
+rect metal1 [expr {-$sign_dx - 0.13}] $nor_p_y [expr {-$sign_dx + 0.13}] $nor_n_y
+rect metal1 [expr {$sign_dx - 0.13}] $nor_n_y [expr {$sign_dx + 0.13}] $vss_trim_y
+rect metal1 [expr {$sign_dx - 0.13}] $vdd_bit_y [expr {$sign_dx + 0.13}] $nor_p_y
 
-set sign_end [expr {[lindex $nand_x 0] - $nand_pitch / 2.0}]
-horizontal metal1 $sign_y $sign_gate_x -$sign_end
-horizontal metal1 $sign_y $sign_dx $sign_end
+# Sign rails, trim7_b to bank p and trim7 to bank n
+set sign_end [expr {[lindex $line_x 0] + $gate_pitch / 2.0}]
+horizontal metal1 $sign_y -$sign_dx -$sign_end
+horizontal metal1 $sign_y $sign_gate_x $sign_end
 
-# Trim supply rails, vdd from the edge trunk, vss up the centre
-horizontal metal1 $vss_trim_y -$trim_edge $trim_edge 0.3
-box [um [expr {-$trim_edge + 0.3}]] [um [expr {$vss_trim_y - 0.08}]] \
-    [um [expr {$trim_edge - 0.3}]] [um [expr {$vss_trim_y + 0.08}]]
-sg13g2::subconn_draw
+# ------------------------------------------------------------------------
+# Offset trim: bit inverters and trim tracks
+# ------------------------------------------------------------------------
+# Both banks share the bit inverters. Each gate contact sits on the source
+# side, clear of the drain strap, and each output reaches its track from
+# the nearer drain.
+foreach x $bit_x k {0 1 2 3 4 5 6} {
+    set s [expr {$x < 0 ? -1 : 1}]
+    set drain  [expr {$x - $s * [sd_offset $bit_l]}]
+    set source [expr {$x + $s * [sd_offset $bit_l]}]
+    set input  [expr {$x + $s * 0.3}]
+    device Mbit${k}_p sg13_lv_pmos $bit_w $bit_l 1 $x $bit_p_y 0 {topc 0 botc 0}
+    device Mbit${k}_n sg13_lv_nmos $bit_w $bit_l 1 $x $bit_n_y 0 {topc 0 botc 0}
+    rect poly [expr {$x - $bit_l / 2.0}] [expr {$bit_n_y + 0.15}] [expr {$x + $bit_l / 2.0}] [expr {$bit_p_y - 0.15}]
+    rect poly $x [expr {$bit_in_y - 0.15}] $input [expr {$bit_in_y + 0.15}]
+    poly_contact $input $bit_in_y
+    via via1 $input $bit_in_y
+    vertical metal2 $input $bit_in_y $bit_port_y
+    via via2 $input $bit_port_y
+    rect metal3 [expr {$input - 0.2}] [expr {$bit_port_y - 0.2}] [expr {$input + 0.2}] [expr {$bit_port_y + 0.2}]
+    via via3 $input $bit_port_y
+    vertical metal4 $input $bit_port_y $trim_bottom
+    set trim_port_x($k) $input
+
+    rect metal1 [expr {$drain - 0.13}] $bit_n_y [expr {$drain + 0.13}] $bit_p_y
+    rect metal1 [expr {$source - 0.13}] $bit_p_y [expr {$source + 0.13}] $vdd_bit_y
+    rect metal1 [expr {$source - 0.13}] $vss_bit_y [expr {$source + 0.13}] $bit_n_y
+    set track [dict get $track_y $k]
+    set y [expr {$track > $bit_in_y ? $bit_p_y : $bit_n_y}]
+    via via1 $drain $y
+    via_pad $drain $y 0
+    stub $drain $y $track
+}
+
+# Tracks as long as their outer gates, trim7 from the sign gate to its port
+foreach k {0 1 2 3 4 5 6} {
+    set reach [expr {[lindex $line_x $k] + 2 * $gate_pitch}]
+    horizontal metal3 [dict get $track_y $k] -$reach $reach
+}
+horizontal metal3 $trim_track_y $trim7_x $sign_gate_x
+via via3 $trim7_x $trim_track_y
+vertical metal4 $trim7_x $trim_track_y $trim_bottom
+set trim_port_x(7) $trim7_x
+
+# ------------------------------------------------------------------------
+# Offset trim: rails and wells
+# ------------------------------------------------------------------------
+foreach y [list $vss_trim_y $vss_bit_y] edge [list $trim_edge $bit_edge] {
+    horizontal metal1 $y -$edge $edge 0.3
+    box [um [expr {-$edge + 0.3}]] [um [expr {$y - 0.08}]] [um [expr {$edge - 0.3}]] [um [expr {$y + 0.08}]]
+    sg13g2::subconn_draw
+}
+foreach y [list $vdd_trim_y $vdd_bit_y] {
+    horizontal metal1 $y -$trim_edge $trim_edge 0.3
+    rect nsd [expr {-$trim_edge + 0.1}] [expr {$y - 0.3}] [expr {$trim_edge - 0.1}] [expr {$y + 0.3}]
+    rect nsc [expr {-$trim_edge + 0.3}] [expr {$y - 0.08}] [expr {$trim_edge - 0.3}] [expr {$y + 0.08}]
+}
+rect nwell [expr {-$trim_edge - 0.3}] [expr {$line_p_y - 0.55}] [expr {$trim_edge + 0.3}] [expr {$vdd_trim_y + 0.55}]
+rect nwell [expr {-$trim_edge - 0.3}] [expr {$bit_p_y - 0.55}] [expr {$trim_edge + 0.3}] [expr {$nor_p_y + 0.55}]
+
+# vdd from the edge trunk, and down to the lower rail beside the centre
+stack $vdd_trunk_x $vdd_trim_y
+foreach x [list -$vdd_link_x $vdd_link_x] {
+    via via1 $x $vdd_trim_y
+    via via1 $x $vdd_bit_y
+    vertical metal2 $x $vdd_bit_y $vdd_trim_y
+}
+
+# vss up the centre to the substrate rail, and down to the lower rail
 stack 0 $vss_trim_y
 vertical metal4 0 $vss_trim_y [expr {$vss_low_y - 0.6}]
 stack 0 [expr {$vss_low_y - 0.6}]
 vertical metal1 0 [expr {$vss_low_y - 0.6}] $vss_low_y
-
-horizontal metal1 $vdd_trim_y -$trim_edge $trim_edge 0.3
-stack $vdd_trunk_x $vdd_trim_y
-rect nsd [expr {-$trim_edge + 0.1}] [expr {$vdd_trim_y - 0.3}] [expr {$trim_edge - 0.1}] [expr {$vdd_trim_y + 0.3}]
-rect nsc [expr {-$trim_edge + 0.3}] [expr {$vdd_trim_y - 0.08}] [expr {$trim_edge - 0.3}] [expr {$vdd_trim_y + 0.08}]
-rect nwell [expr {-$trim_edge - 0.3}] [expr {$nand_n_y + 1.0}] [expr {$trim_edge + 0.3}] [expr {$vdd_trim_y + 0.55}]
-
-# Trim tracks, trim7 at the top, each taken down to the cell edge on metal4
-set trim_bottom [expr {$trim_track_y - 4.0}]
-foreach k {7 6 5 4 3 2 1 0} {
-    set j [expr {7 - $k}]
-    set y [expr {$trim_track_y - 0.5 * $j}]
-    set x [expr {-1.75 + 0.5 * $j}]
-    if {$k == 7} {
-        horizontal metal3 $y $sign_gate_x $x
-    } else {
-        set reach [expr {[lindex $nand_x $k] + $nand_pitch / 2.0}]
-        horizontal metal3 $y -$reach $reach
-    }
-    via via3 $x $y
-    vertical metal4 $x $y $trim_bottom
-    set trim_port_x($k) $x
-}
+vertical metal2 0 $vss_bit_y $vss_trim_y
+via via1 0 $vss_bit_y
 
 # ------------------------------------------------------------------------
 # Ports in the subcircuit's order, then internal labels
