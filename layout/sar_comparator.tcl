@@ -67,10 +67,16 @@ set bit_w           0.3
 set bit_l           0.13
 set sign_w          0.3
 set sign_l          0.13
-# Line inverters at minimum too. Each line has its own inverter, so it sees
-# one transistor in either state.
+# The line inverter of bit k is 2^k minimum devices in parallel, so that
+# every line settles the kick from the integration swing alike. At minimum
+# size the 64-unit line of bit 6 settled slowest, and bit 6 alone gave
+# 27.0 mV of trip shift against 31.4 mV for bits 5 to 0 together, a step
+# of the wrong sign.
 set line_w          0.3
 set line_l          0.13
+# Line inverter fingers, bit 0 first. Fingers up to 3.2 um wide let the
+# seven inverters of a bank stand side by side in the trim width.
+set line_fingers    {1 1 1 1 2 3 6}
 
 # ------------------------------------------------------------------------
 # Drawing helpers
@@ -279,10 +285,17 @@ set bank_pitch      1.1
 set bank_x          1.0
 set row_fingers     16
 set vdd_trim_y      [expr {$bank_y - 8 * $bank_pitch}]
-set line_p_y        [expr {$vdd_trim_y - 0.8}]
-set line_n_y        [expr {$line_p_y - 1.2}]
-set line_gate_y     [expr {$line_n_y + 0.6}]
-set vss_trim_y      [expr {$line_n_y - 0.9}]
+
+# Line inverter rows as tall as the widest finger, PMOS above and NMOS
+# below a 0.9 um gap that holds the drain strap over the gate bar
+set line_finger_w   0
+foreach k {0 1 2 3 4 5 6} nf $line_fingers {
+    set line_finger_w [expr {max($line_finger_w, $line_w * (1 << $k) / $nf)}]
+}
+set line_gap_y      [expr {$vdd_trim_y - 1.1 - $line_finger_w}]
+set line_strap_y    [expr {$line_gap_y + 0.24}]
+set line_gate_y     [expr {$line_gap_y - 0.19}]
+set vss_trim_y      [expr {$line_gap_y - 1.2 - $line_finger_w}]
 set nor_n_y         [expr {$vss_trim_y - 0.9}]
 set sign_y          [expr {$nor_n_y - 0.5}]
 set bit_gate_y      [expr {$nor_n_y - 0.95}]
@@ -303,9 +316,12 @@ foreach k {6 5 4 3 2 1 0} {
     dict set track_y $k [expr {$trim_track_y - 0.6 - 0.5 * (6 - $k)}]
 }
 
-# Distance of each bank line from x = 0, bit 0 first. The gap between
-# 6.4 and 9.4 keeps the lines clear of the di stacks.
-set line_x          {12.6 11.0 9.4 6.4 4.8 3.2 1.6}
+# Distance of each bank line from x = 0, bit 0 first, and the column of
+# its line inverter that it lands on (0 for the innermost). Bits 3 to 0
+# keep their lines over their strips in row 0, and no line comes within
+# 0.45 um of the di stacks at 8.2.
+set line_x          {12.6 11.0 9.4 4.15 5.7 7.25 2.1}
+set line_column     {0 0 0 0 1 1 3}
 set trim_edge       13.75
 
 # Bit inverters, bit 0 first. Bit 6 stays inside its short track, and the
@@ -729,7 +745,13 @@ via via2 $vdd_x $y
 horizontal metal3 $y $cascode_x $vdd_trunk_x
 via via3 $cascode_x $y
 via via3 $vdd_trunk_x $y
-vertical metal4 $vdd_trunk_x $vdd_trim_y $y
+
+# The trunk is drawn on the p side as well, tied only at the trim rail, so
+# that the lines of bits 0 and 1 see the same vdd in both banks.
+foreach x [list -$vdd_trunk_x $vdd_trunk_x] {
+    vertical metal4 $x $vdd_trim_y $y
+    stack $x $vdd_trim_y
+}
 
 # ------------------------------------------------------------------------
 # Control trunks
@@ -815,13 +837,16 @@ foreach side {p n} s {-1 1} {
 # ------------------------------------------------------------------------
 # Offset trim: line inverters and select NORs, mirrored
 # ------------------------------------------------------------------------
-# Each column hangs from its bank line, with source and drain columns on
-# the line and 0.51 and 1.02 um outward. The NOR is drawn upside down to
+# Each column hangs from its bank line, with NOR source and drain columns
+# on the line and 0.51 and 1.02 um outward. The line inverter has a drain
+# column on the line and a source column 0.51 um outward, which carries
+# its gate contact in the gap. Its drains meet on a strap across the gap,
+# and its sources run out to the rails. The NOR is drawn upside down to
 # share the vss rail with the line inverter, and its select output rises
 # in the middle column to the line inverter's gate.
 set gate_pitch [expr {$nor_l + 0.38}]
 foreach side {p n} s {-1 1} {
-    foreach u $line_x k {0 1 2 3 4 5 6} {
+    foreach u $line_x k {0 1 2 3 4 5 6} nf $line_fingers column $line_column {
         set inner     [expr {$s * $u}]
         set middle    [expr {$s * ($u + $gate_pitch)}]
         set outer     [expr {$s * ($u + 2 * $gate_pitch)}]
@@ -829,20 +854,40 @@ foreach side {p n} s {-1 1} {
         set bit_gate  [expr {($middle + $outer) / 2.0}]
 
         # Line inverter
-        device Mline_$side${k}_p sg13_lv_pmos $line_w $line_l 1 $sign_gate $line_p_y 0 {topc 0 botc 0}
-        device Mline_$side${k}_n sg13_lv_nmos $line_w $line_l 1 $sign_gate $line_n_y 0 {topc 0 botc 0}
-        rect poly [expr {$sign_gate - $line_l / 2.0}] [expr {$line_n_y + 0.15}] \
-            [expr {$sign_gate + $line_l / 2.0}] [expr {$line_p_y - 0.15}]
-        rect poly $sign_gate [expr {$line_gate_y - 0.15}] $middle [expr {$line_gate_y + 0.15}]
+        set w      [expr {$line_w * (1 << $k) / $nf}]
+        set first  [expr {$u - $column * $gate_pitch}]
+        set centre [expr {$s * ($first + $nf * $gate_pitch / 2.0)}]
+        set p_y    [expr {$line_gap_y + 0.45 + $w / 2.0}]
+        set n_y    [expr {$line_gap_y - 0.45 - $w / 2.0}]
+        device Mline_$side${k}_p sg13_lv_pmos $w $line_l $nf $centre $p_y 0 {topc 0 botc 0}
+        device Mline_$side${k}_n sg13_lv_nmos $w $line_l $nf $centre $n_y 0 {topc 0 botc 0}
+        set drains {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$s * ($first + $i * $gate_pitch)}]
+            if {($i - $column) % 2} {
+                rect metal1 [expr {$x - 0.13}] $p_y [expr {$x + 0.13}] $vdd_trim_y
+                rect metal1 [expr {$x - 0.13}] $vss_trim_y [expr {$x + 0.13}] $n_y
+            } else {
+                rect metal1 [expr {$x - 0.13}] $n_y [expr {$x + 0.13}] $p_y
+                lappend drains $x
+            }
+            if {$i < $nf} {
+                set x [expr {$x + $s * $gate_pitch / 2.0}]
+                rect poly [expr {$x - $line_l / 2.0}] [expr {$line_gap_y - 0.45}] \
+                    [expr {$x + $line_l / 2.0}] [expr {$line_gap_y + 0.45}]
+            }
+        }
+        horizontal metal1 $line_strap_y [lindex $drains 0] [lindex $drains end]
+        set bar [list [expr {$s * ($first + $gate_pitch / 2.0)}] \
+            [expr {$s * ($first + ($nf - 0.5) * $gate_pitch)}] $middle]
+        rect poly [tcl::mathfunc::min {*}$bar] [expr {$line_gate_y - 0.15}] \
+            [tcl::mathfunc::max {*}$bar] [expr {$line_gate_y + 0.15}]
         poly_contact $middle $line_gate_y
         via via1 $middle $line_gate_y
-        rect metal1 [expr {$middle - 0.13}] $line_p_y [expr {$middle + 0.13}] $vdd_trim_y
-        rect metal1 [expr {$middle - 0.13}] $vss_trim_y [expr {$middle + 0.13}] $line_n_y
 
         # Bank line
-        via via1 $inner $line_n_y
-        via via1 $inner $line_p_y
-        vertical metal2 $inner $line_n_y [expr {[dict get $bank_top $k] - 0.07}]
+        via via1 $inner $line_strap_y
+        vertical metal2 $inner $line_strap_y [expr {[dict get $bank_top $k] - 0.07}]
 
         # Select NOR
         device Mnor_$side${k}_n sg13_lv_nmos $nor_w $nor_l 2 $middle $nor_n_y 0 {topc 0 botc 0}
@@ -951,11 +996,10 @@ foreach y [list $vdd_trim_y $vdd_bit_y] {
     rect nsd [expr {-$trim_edge + 0.1}] [expr {$y - 0.3}] [expr {$trim_edge - 0.1}] [expr {$y + 0.3}]
     rect nsc [expr {-$trim_edge + 0.3}] [expr {$y - 0.08}] [expr {$trim_edge - 0.3}] [expr {$y + 0.08}]
 }
-rect nwell [expr {-$trim_edge - 0.3}] [expr {$line_p_y - 0.55}] [expr {$trim_edge + 0.3}] [expr {$vdd_trim_y + 0.55}]
+rect nwell [expr {-$trim_edge - 0.3}] [expr {$line_gap_y + 0.05}] [expr {$trim_edge + 0.3}] [expr {$vdd_trim_y + 0.55}]
 rect nwell [expr {-$trim_edge - 0.3}] [expr {$bit_p_y - 0.55}] [expr {$trim_edge + 0.3}] [expr {$nor_p_y + 0.55}]
 
-# vdd from the edge trunk, and down to the lower rail beside the centre
-stack $vdd_trunk_x $vdd_trim_y
+# vdd down to the lower rail beside the centre
 foreach x [list -$vdd_link_x $vdd_link_x] {
     via via1 $x $vdd_trim_y
     via via1 $x $vdd_bit_y
