@@ -18,7 +18,8 @@ set cascode_l       0.13
 set cascode_fingers 2
 set tail_low_w      0.5
 set tail_low_l      2.0
-set tail_fast_w     0.5
+# Fast tail widened to 0.7 um for the trim banks' load on di
+set tail_fast_w     0.7
 set tail_fast_l     0.5
 set gate_n_w        0.5
 set gate_n_l        0.13
@@ -53,8 +54,29 @@ set release_drv_p_w 1.0
 set release_drv_p_l 0.13
 set release_drv_n_w 0.5
 set release_drv_n_l 0.13
-set cint_side       3.0
-set clow_side       4.4
+# Clow side 3.6 um for a noise ratio near 0.6 in low-noise mode
+set clow_side       3.6
+# Trim unit 0.15/0.23 um, about 0.3 mV at tt in fast mode, 2^k in bit k
+set unit_w          0.15
+set unit_l          0.23
+# Select NORs, bit and sign inverters at minimum, as the lines are static
+# during a conversion
+set nor_w           0.3
+set nor_l           0.13
+set bit_w           0.3
+set bit_l           0.13
+set sign_w          0.3
+set sign_l          0.13
+# The line inverter of bit k is 2^k minimum devices in parallel, so that
+# every line settles the kick from the integration swing alike. At minimum
+# size the 64-unit line of bit 6 settled slowest, and bit 6 alone gave
+# 27.0 mV of trip shift against 31.4 mV for bits 5 to 0 together, a step
+# of the wrong sign.
+set line_w          0.3
+set line_l          0.13
+# Line inverter fingers, bit 0 first. Fingers up to 3.2 um wide let the
+# seven inverters of a bank stand side by side in the trim width.
+set line_fingers    {1 1 1 1 2 3 6}
 
 # ------------------------------------------------------------------------
 # Drawing helpers
@@ -103,6 +125,11 @@ proc stack {x y} {
 proc label_on {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
+}
+
+# Ports are numbered in the order they are made.
+proc port_on {name layer x y} {
+    label_on $name $layer $x $y
     port make
 }
 
@@ -128,9 +155,11 @@ proc device {name kind w l nf x y {flip 0} {options {}}} {
     set cell [dict get $generated $kind$parameters]
 
     # A gate contact on one end only moves the channel off the origin by
-    # half the difference of poly reach, 0.095 um.
+    # half the difference of poly reach. That is 0.095 um, or 0.135 um on a
+    # 0.15 um finger, whose widened contacts push the gate contact out.
     set ends [dict merge {topc 1 botc 1} $options]
-    set y [expr {$y - 0.095 * ([dict get $ends botc] - [dict get $ends topc])}]
+    set shift [expr {$w < 0.3 ? 0.135 : 0.095}]
+    set y [expr {$y - $shift * ([dict get $ends botc] - [dict get $ends topc])}]
     box 0 0 0 0
     getcell $cell {*}[dict get {0 {} 1 h 90 90} $flip] child 0 0 parent [um $x] [um $y]
     identify $name
@@ -176,6 +205,12 @@ proc gate_via {x y direction {wide 0}} {
     return $y
 }
 
+# Poly contact drawn by hand where a generated one would crowd its neighbours
+proc poly_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc   [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
 # Device via to a metal3 track
 proc stub {x y0 y1} {
     set up [expr {$y1 > $y0 ? 1 : -1}]
@@ -192,7 +227,6 @@ box 0 0 0 0
 # Floorplan (um), mirrored about x = 0
 # ------------------------------------------------------------------------
 set cap_y           3.2
-set cint_x          2.7
 set clow_x          8.1
 set tail_row_y      9.0
 set pair_y          [expr {$tail_row_y + 5.6}]
@@ -244,6 +278,60 @@ set evalb_top_t     [expr {$top_row_y + 1.6}]
 set lownoise_top_t  [expr {$top_row_y + 2.1}]
 set eval_fast_top_t [expr {$top_row_y - 1.4}]
 
+# Offset trim below the capacitors: unit rows, line inverters, select
+# NORs upside down on a shared vss rail, the trim tracks, bit inverters
+set bank_y          6.4
+set bank_pitch      1.1
+set bank_x          1.0
+set row_fingers     16
+set vdd_trim_y      [expr {$bank_y - 8 * $bank_pitch}]
+
+# Line inverter rows as tall as the widest finger, PMOS above and NMOS
+# below a 0.9 um gap that holds the drain strap over the gate bar
+set line_finger_w   0
+foreach k {0 1 2 3 4 5 6} nf $line_fingers {
+    set line_finger_w [expr {max($line_finger_w, $line_w * (1 << $k) / $nf)}]
+}
+set line_gap_y      [expr {$vdd_trim_y - 1.1 - $line_finger_w}]
+set line_strap_y    [expr {$line_gap_y + 0.24}]
+set line_gate_y     [expr {$line_gap_y - 0.19}]
+set vss_trim_y      [expr {$line_gap_y - 1.2 - $line_finger_w}]
+set nor_n_y         [expr {$vss_trim_y - 0.9}]
+set sign_y          [expr {$nor_n_y - 0.5}]
+set bit_gate_y      [expr {$nor_n_y - 0.95}]
+set select_y        [expr {$nor_n_y - 1.45}]
+set nor_p_y         [expr {$nor_n_y - 2.0}]
+set vdd_bit_y       [expr {$nor_p_y - 0.8}]
+set bit_p_y         [expr {$vdd_bit_y - 0.8}]
+set bit_n_y         [expr {$bit_p_y - 1.2}]
+set bit_in_y        [expr {$bit_n_y + 0.6}]
+set vss_bit_y       [expr {$bit_n_y - 0.9}]
+set bit_port_y      [expr {$vss_bit_y - 0.9}]
+set trim_bottom     [expr {$bit_port_y - 0.6}]
+
+# Metal3 tracks, trim7 on top and trim6_b to trim0_b below it
+set trim_track_y    [expr {$nor_p_y - 0.4}]
+set track_y         [dict create 7 $trim_track_y]
+foreach k {6 5 4 3 2 1 0} {
+    dict set track_y $k [expr {$trim_track_y - 0.6 - 0.5 * (6 - $k)}]
+}
+
+# Distance of each bank line from x = 0, bit 0 first, and the column of
+# its line inverter that it lands on (0 for the innermost). Bits 3 to 0
+# keep their lines over their strips in row 0, and no line comes within
+# 0.45 um of the di stacks at 8.2.
+set line_x          {12.6 11.0 9.4 4.15 5.7 7.25 2.1}
+set line_column     {0 0 0 0 1 1 3}
+set trim_edge       13.75
+
+# Bit inverters, bit 0 first. Bit 6 stays inside its short track, and the
+# vss and trim7 columns at x = 0 and 0.6 are kept clear.
+set bit_x           {4.1 3.0 1.9 0.8 -3.0 -1.9 -0.8}
+set bit_edge        4.8
+set sign_gate_x     0.6
+set trim7_x         -4.4
+set vdd_link_x      1.1
+
 # Metal4 trunks
 set low_trunk_x     7.4
 set di_x            8.2
@@ -252,6 +340,8 @@ set eval_fast_x     11.0
 set evalb_x         11.6
 set lownoise_x      12.2
 set eval_x          12.8
+# The trim logic's vdd comes down the right edge, away from di
+set vdd_trunk_x     13.4
 
 # ------------------------------------------------------------------------
 # Input pair: dummy, A^n, B^2n, A^n, dummy on one diffusion
@@ -426,22 +516,21 @@ horizontal metal3 $lownoise_t  $balance_x $lownoise_x
 horizontal metal3 $evalb_t     $balance_x $evalb_x
 
 # ------------------------------------------------------------------------
-# Integration and low-noise capacitors
+# Low-noise capacitors
 # ------------------------------------------------------------------------
-set cint_half [expr {$cint_side / 2.0 + 0.6}]
+# The integration trunk runs on down past the capacitor to the trim rows.
 set clow_half [expr {$clow_side / 2.0 + 0.6}]
+set di_gate_y [expr {$bank_y - 7 * $bank_pitch + 0.44}]
 foreach side {p n} s {-1 1} {
-    capacitor Cint_$side $cint_side [expr {$s * $cint_x}] $cap_y
     capacitor Clow_$side $clow_side [expr {$s * $clow_x}] $cap_y
 
-    # Top plates up to the integration trunk
-    horizontal metal6 $cap_y [expr {$s * $cint_x}] [expr {$s * $clow_x}] 1.64
+    # Top plate up to the integration trunk
     set landing [expr {$cap_y + $clow_half + 0.8}]
     vertical metal6 [expr {$s * $di_x}] $cap_y $landing 1.64
     rect via5 [expr {$s * $di_x - 0.31}] [expr {$landing - 0.31}] \
         [expr {$s * $di_x + 0.31}] [expr {$landing + 0.31}]
     via via4 [expr {$s * $di_x}] $landing
-    vertical metal4 [expr {$s * $di_x}] $landing $di_top_t
+    vertical metal4 [expr {$s * $di_x}] $di_gate_y $di_top_t
 
     # Clow bottom plate, tab clear of the MIM (MIM.i)
     set tab_y [expr {$cap_y + $clow_half + 0.4}]
@@ -449,14 +538,6 @@ foreach side {p n} s {-1 1} {
         [expr {$s * $low_trunk_x + 0.15}] [expr {$tab_y + 0.15}]
     via via4 [expr {$s * $low_trunk_x}] $tab_y
     vertical metal4 [expr {$s * $low_trunk_x}] $tab_y $low_top_t
-
-    # Cint bottom plate to the substrate rail
-    set x [expr {$s * ($cint_x - 1.7)}]
-    set y [expr {$vss_low_y - 0.6}]
-    vertical metal5 $x [expr {$cap_y + $cint_half - 0.3}] $y
-    stack $x $y
-    via via4 $x $y
-    vertical metal1 $x $y $vss_low_y
 }
 
 # ------------------------------------------------------------------------
@@ -550,8 +631,7 @@ set contact_y [dict create n [expr {$second_row_y + 1.0}] p [expr {$second_row_y
 foreach net {outn outp} s {-1 1} {
     set x [expr {$s * $latch_x}]
     set y [dict get $contact_y [string index $net end]]
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc   [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    poly_contact $x $y
     set drain [expr {-$s * ($latch_x + $latch_n_dx)}]
     horizontal metal1 $y $x $drain
     via via1 $drain $y
@@ -662,8 +742,16 @@ set y [expr {$vss_high_y + 0.55}]
 via via1 $vdd_x $y
 rect metal2 [expr {$vdd_x - 0.2}] [expr {$y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$y + 0.2}]
 via via2 $vdd_x $y
-horizontal metal3 $y $cascode_x $vdd_x
+horizontal metal3 $y $cascode_x $vdd_trunk_x
 via via3 $cascode_x $y
+via via3 $vdd_trunk_x $y
+
+# The trunk is drawn on the p side as well, tied only at the trim rail, so
+# that the lines of bits 0 and 1 see the same vdd in both banks.
+foreach x [list -$vdd_trunk_x $vdd_trunk_x] {
+    vertical metal4 $x $vdd_trim_y $y
+    stack $x $vdd_trim_y
+}
 
 # ------------------------------------------------------------------------
 # Control trunks
@@ -709,17 +797,239 @@ rect nsc [expr {-$well_x + 0.7}] [expr {$vdd_y - 0.08}] [expr {$well_x - 0.7}] [
 horizontal metal1 $vdd_y -$cascode_x $cascode_x 0.3
 
 # ------------------------------------------------------------------------
-# Labels on metal in the top cell
+# Offset trim: unit rows, mirrored about x = 0
 # ------------------------------------------------------------------------
-label_on inp      metal3 0 $inp_t
-label_on inn      metal3 0 $inn_t
-label_on eval     metal4 $eval_x [expr {$pair_y - 1.5}]
-label_on evalb    metal4 $evalb_x $pair_y
-label_on lownoise metal4 $lownoise_x [expr {$pair_y + 1.5}]
-label_on outp     metal2 [expr {-($latch_x + $latch_n_dx)}] [expr {$pmos_row_y - 1.5}]
-label_on outn     metal2 [expr {$latch_x + $latch_n_dx}] [expr {$pmos_row_y - 1.5}]
-label_on vdd      metal1 [expr {$well_x - 0.6}] $vdd_y
-label_on vss      metal1 $rail_x $vss_low_y
+# Row 0 holds bits 3 to 0 from the inner end out, and bits 4 to 6 fill
+# whole rows. Every finger's gate is on the row's gate strip and its source
+# and drain on the bit's strip, where the bit line drops from metal2.
+set unit_pitch [expr {$unit_l + 0.44}]
+set bank_rows  {{3 2 1 0} 4 5 5 6 6 6 6}
+set bank_top   [dict create]
+foreach side {p n} s {-1 1} {
+    set row 0
+    foreach bits $bank_rows {
+        set y [expr {$bank_y - $row * $bank_pitch}]
+        set start $bank_x
+        foreach k $bits {
+            set nf [expr {min(1 << $k, $row_fingers)}]
+            set half [expr {$nf * $unit_pitch / 2.0}]
+            set centre [expr {$start + 0.15 + $half}]
+            device Munit_$side${k}_$row sg13_lv_nmos $unit_w $unit_l $nf [expr {$s * $centre}] $y 0 {topc 1 botc 0}
+            horizontal metal1 $y [expr {$s * ($centre - $half)}] [expr {$s * ($centre + $half)}] 0.16
+            via via1 [expr {$s * [lindex $line_x $k]}] [expr {$y - 0.07}]
+            if {![dict exists $bank_top $k]} {
+                dict set bank_top $k $y
+            }
+            set end [expr {$centre + $half}]
+            set start [expr {$end + 0.4}]
+        }
+
+        # Gate strip, tied to the integration trunk. At 0.3 um it is no wide
+        # line, so 0.21 um from the source and drain strip holds (M1.e).
+        set first [expr {$bank_x + 0.15 + $unit_pitch / 2.0 - 0.13}]
+        set last [expr {$end - $unit_pitch / 2.0 + 0.13}]
+        rect metal1 [expr {$s * $first}] [expr {$y + 0.29}] [expr {$s * $last}] [expr {$y + 0.59}]
+        stack [expr {$s * $di_x}] [expr {$y + 0.44}]
+        incr row
+    }
+}
+
+# ------------------------------------------------------------------------
+# Offset trim: line inverters and select NORs, mirrored
+# ------------------------------------------------------------------------
+# Each column hangs from its bank line, with NOR source and drain columns
+# on the line and 0.51 and 1.02 um outward. The line inverter has a drain
+# column on the line and a source column 0.51 um outward, which carries
+# its gate contact in the gap. Its drains meet on a strap across the gap,
+# and its sources run out to the rails. The NOR is drawn upside down to
+# share the vss rail with the line inverter, and its select output rises
+# in the middle column to the line inverter's gate.
+set gate_pitch [expr {$nor_l + 0.38}]
+foreach side {p n} s {-1 1} {
+    foreach u $line_x k {0 1 2 3 4 5 6} nf $line_fingers column $line_column {
+        set inner     [expr {$s * $u}]
+        set middle    [expr {$s * ($u + $gate_pitch)}]
+        set outer     [expr {$s * ($u + 2 * $gate_pitch)}]
+        set sign_gate [expr {($inner + $middle) / 2.0}]
+        set bit_gate  [expr {($middle + $outer) / 2.0}]
+
+        # Line inverter
+        set w      [expr {$line_w * (1 << $k) / $nf}]
+        set first  [expr {$u - $column * $gate_pitch}]
+        set centre [expr {$s * ($first + $nf * $gate_pitch / 2.0)}]
+        set p_y    [expr {$line_gap_y + 0.45 + $w / 2.0}]
+        set n_y    [expr {$line_gap_y - 0.45 - $w / 2.0}]
+        device Mline_$side${k}_p sg13_lv_pmos $w $line_l $nf $centre $p_y 0 {topc 0 botc 0}
+        device Mline_$side${k}_n sg13_lv_nmos $w $line_l $nf $centre $n_y 0 {topc 0 botc 0}
+        set drains {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$s * ($first + $i * $gate_pitch)}]
+            if {($i - $column) % 2} {
+                rect metal1 [expr {$x - 0.13}] $p_y [expr {$x + 0.13}] $vdd_trim_y
+                rect metal1 [expr {$x - 0.13}] $vss_trim_y [expr {$x + 0.13}] $n_y
+            } else {
+                rect metal1 [expr {$x - 0.13}] $n_y [expr {$x + 0.13}] $p_y
+                lappend drains $x
+            }
+            if {$i < $nf} {
+                set x [expr {$x + $s * $gate_pitch / 2.0}]
+                rect poly [expr {$x - $line_l / 2.0}] [expr {$line_gap_y - 0.45}] \
+                    [expr {$x + $line_l / 2.0}] [expr {$line_gap_y + 0.45}]
+            }
+        }
+        horizontal metal1 $line_strap_y [lindex $drains 0] [lindex $drains end]
+        set bar [list [expr {$s * ($first + $gate_pitch / 2.0)}] \
+            [expr {$s * ($first + ($nf - 0.5) * $gate_pitch)}] $middle]
+        rect poly [tcl::mathfunc::min {*}$bar] [expr {$line_gate_y - 0.15}] \
+            [tcl::mathfunc::max {*}$bar] [expr {$line_gate_y + 0.15}]
+        poly_contact $middle $line_gate_y
+        via via1 $middle $line_gate_y
+
+        # Bank line
+        via via1 $inner $line_strap_y
+        vertical metal2 $inner $line_strap_y [expr {[dict get $bank_top $k] - 0.07}]
+
+        # Select NOR
+        device Mnor_$side${k}_n sg13_lv_nmos $nor_w $nor_l 2 $middle $nor_n_y 0 {topc 0 botc 0}
+        device Mnor_$side${k}_p sg13_lv_pmos $nor_w $nor_l 2 $middle $nor_p_y 0 {topc 0 botc 0}
+        foreach x [list $sign_gate $bit_gate] {
+            rect poly [expr {$x - $nor_l / 2.0}] [expr {$nor_p_y + 0.15}] \
+                [expr {$x + $nor_l / 2.0}] [expr {$nor_n_y - 0.15}]
+        }
+        poly_contact $sign_gate $sign_y
+        rect poly $bit_gate [expr {$bit_gate_y - 0.15}] $outer [expr {$bit_gate_y + 0.15}]
+        poly_contact $outer $bit_gate_y
+        via via1 $outer $bit_gate_y
+        via_pad $outer $bit_gate_y 0
+        stub $outer $bit_gate_y [dict get $track_y $k]
+        foreach x [list $inner $outer] {
+            rect metal1 [expr {$x - 0.13}] $nor_n_y [expr {$x + 0.13}] $vss_trim_y
+        }
+        rect metal1 [expr {$inner - 0.13}] $vdd_bit_y [expr {$inner + 0.13}] $nor_p_y
+
+        # The series node gets metal1 to 0.09 um2 (M1.d)
+        rect metal1 [expr {$middle - 0.13}] [expr {$nor_p_y - 0.27}] [expr {$middle + 0.13}] $nor_p_y
+
+        # Select
+        rect metal1 [expr {$outer - 0.13}] $nor_p_y [expr {$outer + 0.13}] $select_y
+        horizontal metal1 $select_y $middle $outer
+        via via1 $middle $select_y
+        via via1 $middle $nor_n_y
+        vertical metal2 $middle $select_y $line_gate_y
+    }
+}
+
+# Sign inverter at x = 0 between the NOR rows, trim7 in on the n side and
+# trim7_b out on the p side
+set sign_dx [sd_offset $sign_l]
+device Msign_n sg13_lv_nmos $sign_w $sign_l 1 0 $nor_n_y 0 {topc 0 botc 0}
+device Msign_p sg13_lv_pmos $sign_w $sign_l 1 0 $nor_p_y 0 {topc 0 botc 0}
+rect poly [expr {-$sign_l / 2.0}] [expr {$nor_p_y + 0.15}] [expr {$sign_l / 2.0}] [expr {$nor_n_y - 0.15}]
+rect poly 0 [expr {$sign_y - 0.15}] $sign_gate_x [expr {$sign_y + 0.15}]
+poly_contact $sign_gate_x $sign_y
+via via1 $sign_gate_x $sign_y
+via_pad $sign_gate_x $sign_y 0
+stub $sign_gate_x $sign_y $trim_track_y
+rect metal1 [expr {-$sign_dx - 0.13}] $nor_p_y [expr {-$sign_dx + 0.13}] $nor_n_y
+rect metal1 [expr {$sign_dx - 0.13}] $nor_n_y [expr {$sign_dx + 0.13}] $vss_trim_y
+rect metal1 [expr {$sign_dx - 0.13}] $vdd_bit_y [expr {$sign_dx + 0.13}] $nor_p_y
+
+# Sign rails, trim7_b to bank p and trim7 to bank n
+set sign_end [expr {[lindex $line_x 0] + $gate_pitch / 2.0}]
+horizontal metal1 $sign_y -$sign_dx -$sign_end
+horizontal metal1 $sign_y $sign_gate_x $sign_end
+
+# ------------------------------------------------------------------------
+# Offset trim: bit inverters and trim tracks
+# ------------------------------------------------------------------------
+# Both banks share the bit inverters. Each gate contact sits on the source
+# side, clear of the drain strap, and each output reaches its track from
+# the nearer drain.
+foreach x $bit_x k {0 1 2 3 4 5 6} {
+    set s [expr {$x < 0 ? -1 : 1}]
+    set drain  [expr {$x - $s * [sd_offset $bit_l]}]
+    set source [expr {$x + $s * [sd_offset $bit_l]}]
+    set input  [expr {$x + $s * 0.3}]
+    device Mbit${k}_p sg13_lv_pmos $bit_w $bit_l 1 $x $bit_p_y 0 {topc 0 botc 0}
+    device Mbit${k}_n sg13_lv_nmos $bit_w $bit_l 1 $x $bit_n_y 0 {topc 0 botc 0}
+    rect poly [expr {$x - $bit_l / 2.0}] [expr {$bit_n_y + 0.15}] [expr {$x + $bit_l / 2.0}] [expr {$bit_p_y - 0.15}]
+    rect poly $x [expr {$bit_in_y - 0.15}] $input [expr {$bit_in_y + 0.15}]
+    poly_contact $input $bit_in_y
+    via via1 $input $bit_in_y
+    vertical metal2 $input $bit_in_y $bit_port_y
+    via via2 $input $bit_port_y
+    rect metal3 [expr {$input - 0.2}] [expr {$bit_port_y - 0.2}] [expr {$input + 0.2}] [expr {$bit_port_y + 0.2}]
+    via via3 $input $bit_port_y
+    vertical metal4 $input $bit_port_y $trim_bottom
+    set trim_port_x($k) $input
+
+    rect metal1 [expr {$drain - 0.13}] $bit_n_y [expr {$drain + 0.13}] $bit_p_y
+    rect metal1 [expr {$source - 0.13}] $bit_p_y [expr {$source + 0.13}] $vdd_bit_y
+    rect metal1 [expr {$source - 0.13}] $vss_bit_y [expr {$source + 0.13}] $bit_n_y
+    set track [dict get $track_y $k]
+    set y [expr {$track > $bit_in_y ? $bit_p_y : $bit_n_y}]
+    via via1 $drain $y
+    via_pad $drain $y 0
+    stub $drain $y $track
+}
+
+# Tracks as long as their outer gates, trim7 from the sign gate to its port
+foreach k {0 1 2 3 4 5 6} {
+    set reach [expr {[lindex $line_x $k] + 2 * $gate_pitch}]
+    horizontal metal3 [dict get $track_y $k] -$reach $reach
+}
+horizontal metal3 $trim_track_y $trim7_x $sign_gate_x
+via via3 $trim7_x $trim_track_y
+vertical metal4 $trim7_x $trim_track_y $trim_bottom
+set trim_port_x(7) $trim7_x
+
+# ------------------------------------------------------------------------
+# Offset trim: rails and wells
+# ------------------------------------------------------------------------
+foreach y [list $vss_trim_y $vss_bit_y] edge [list $trim_edge $bit_edge] {
+    horizontal metal1 $y -$edge $edge 0.3
+    box [um [expr {-$edge + 0.3}]] [um [expr {$y - 0.08}]] [um [expr {$edge - 0.3}]] [um [expr {$y + 0.08}]]
+    sg13g2::subconn_draw
+}
+foreach y [list $vdd_trim_y $vdd_bit_y] {
+    horizontal metal1 $y -$trim_edge $trim_edge 0.3
+    rect nsd [expr {-$trim_edge + 0.1}] [expr {$y - 0.3}] [expr {$trim_edge - 0.1}] [expr {$y + 0.3}]
+    rect nsc [expr {-$trim_edge + 0.3}] [expr {$y - 0.08}] [expr {$trim_edge - 0.3}] [expr {$y + 0.08}]
+}
+rect nwell [expr {-$trim_edge - 0.3}] [expr {$line_gap_y + 0.05}] [expr {$trim_edge + 0.3}] [expr {$vdd_trim_y + 0.55}]
+rect nwell [expr {-$trim_edge - 0.3}] [expr {$bit_p_y - 0.55}] [expr {$trim_edge + 0.3}] [expr {$nor_p_y + 0.55}]
+
+# vdd down to the lower rail beside the centre
+foreach x [list -$vdd_link_x $vdd_link_x] {
+    via via1 $x $vdd_trim_y
+    via via1 $x $vdd_bit_y
+    vertical metal2 $x $vdd_bit_y $vdd_trim_y
+}
+
+# vss up the centre to the substrate rail, and down to the lower rail
+stack 0 $vss_trim_y
+vertical metal4 0 $vss_trim_y [expr {$vss_low_y - 0.6}]
+stack 0 [expr {$vss_low_y - 0.6}]
+vertical metal1 0 [expr {$vss_low_y - 0.6}] $vss_low_y
+vertical metal2 0 $vss_bit_y $vss_trim_y
+via via1 0 $vss_bit_y
+
+# ------------------------------------------------------------------------
+# Ports in the subcircuit's order, then internal labels
+# ------------------------------------------------------------------------
+port_on inp      metal3 0 $inp_t
+port_on inn      metal3 0 $inn_t
+port_on eval     metal4 $eval_x [expr {$pair_y - 1.5}]
+port_on evalb    metal4 $evalb_x $pair_y
+port_on lownoise metal4 $lownoise_x [expr {$pair_y + 1.5}]
+port_on outp     metal2 [expr {-($latch_x + $latch_n_dx)}] [expr {$pmos_row_y - 1.5}]
+port_on outn     metal2 [expr {$latch_x + $latch_n_dx}] [expr {$pmos_row_y - 1.5}]
+port_on vdd      metal1 [expr {$well_x - 0.6}] $vdd_y
+port_on vss      metal1 $rail_x $vss_low_y
+foreach k {7 6 5 4 3 2 1 0} {
+    port_on trim$k metal4 $trim_port_x($k) $trim_bottom
+}
+
 label_on di_p     metal4 -$di_x $pair_y
 label_on di_n     metal4 $di_x $pair_y
 label_on cas_p    metal3 0 $cas_p_t
