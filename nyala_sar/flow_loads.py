@@ -82,6 +82,9 @@ def logic_port(macro_port):
     match = re.fullmatch(r"(up|dn)_([pn])(\d)", macro_port)
     if match:
         return f"{match.group(1)}_{match.group(2)}[{match.group(3)}]"
+    match = re.fullmatch(r"trim(\d)", macro_port)
+    if match:
+        return f"trim[{match.group(1)}]"
     if macro_port == "lownoise":
         return "lownoise_reg"
     return macro_port
@@ -94,9 +97,9 @@ def macro_loads(cells, top):
     ports = cells[top][0]
     driven = [port for port in ports
               if port in ("sample", "park", "comp_en", "lownoise")
-              or re.fullmatch(r"(up|dn)_[pn]\d", port)]
-    if len(driven) != 40:
-        raise NetlistError(f"{top} has {len(driven)} of the 40 inputs that sar_ctrl drives")
+              or re.fullmatch(r"(up|dn)_[pn]\d|trim\d", port)]
+    if len(driven) != 48:
+        raise NetlistError(f"{top} has {len(driven)} of the 48 inputs that sar_ctrl drives")
     loads = {}
     for port in driven:
         gate = gate_load_ff(cells, top, port)

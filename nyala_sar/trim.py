@@ -14,8 +14,8 @@ the compression of the summed weights:
 The weights are linear ones: each is chosen so that the bit alone gives
 its own measured trip, and beta so that all bits give the extreme's.
 
-The rows judge the trip of all 256 codes in the order -127 .. -0, +0 ..
-+127 (8'h7F .. 8'h00, 8'h80 .. 8'hFF) as those weights give it.
+The rows judge the trip of the codes in the order -127 .. -1, 0 .. +127
+(8'h7F .. 8'h01, 8'h80 .. 8'hFF) as those weights give it.
 """
 
 import concurrent.futures
@@ -108,8 +108,12 @@ def shift(weight_set, code):
 
 
 def ordered_codes():
-    """Codes from the lowest trip point to the highest."""
-    return list(range(SIGN - 1, -1, -1)) + list(range(SIGN, 2 * SIGN))
+    """Codes from the lowest trip point to the highest.
+
+    8'h00 is left out: it selects no unit, as 8'h80 does, so the two give
+    one trip and differ only by the bisection's resolution.
+    """
+    return list(range(SIGN - 1, 0, -1)) + list(range(SIGN, 2 * SIGN))
 
 
 # ------------------------------------------------------------------------
@@ -131,3 +135,4 @@ def report(mode, trips):
     print(f"{mode}_step_max_mv = {max(steps) * 1e3:.4f}")
     print(f"{mode}_step_min_mv = {min(steps) * 1e3:.4f}")
     print(f"{mode}_unit_mv = {mode_weight['raise'][0] * 1e3:.4f}")
+    print(f"{mode}_zero_mv = {mode_weight['zero'] * 1e3:.4f}")

@@ -63,7 +63,7 @@ def test_driver_by_scale():
 def test_macro_loads():
     loads = flow_loads.macro_loads(netlist.read_subcircuits([MACRO]), "macro")
     wire = flow_loads.WIRE_FF
-    assert len(loads) == 40
+    assert len(loads) == 48
     assert loads["up_p[8]"] == pytest.approx(wire + load_ff(0.3 * 12 * 0.13, 0.5 * 12 * 0.13), rel=1e-4)
     assert loads["dn_n[6]"] == pytest.approx(wire + load_ff(2 * 4 * 0.13), rel=1e-4)
     assert loads["up_n[0]"] == pytest.approx(wire + load_ff(0.3 * 0.13, 0.5 * 0.13), rel=1e-4)
@@ -71,6 +71,8 @@ def test_macro_loads():
     assert loads["park"] == pytest.approx(wire + load_ff(nmos_um2=2 * 1.0), rel=1e-4)
     assert loads["comp_en"] == pytest.approx(wire + load_ff(0.5 * 0.13, 1.0 * 0.13), rel=1e-4)
     assert loads["lownoise_reg"] == pytest.approx(wire + load_ff(nmos_um2=0.13), rel=1e-4)
+    assert loads["trim[7]"] == pytest.approx(wire + load_ff(0.3 * 0.13, 0.3 * 0.13), rel=1e-4)
+    assert loads["trim[0]"] == pytest.approx(wire + load_ff(nmos_um2=2 * 0.3 * 0.13), rel=1e-4)
 
 
 def test_sdc_lines_in_picofarad():
