@@ -5,14 +5,15 @@
 .param vdiff = 0
 
 * Fast mode by default. A low-noise run sets lownoise_level = 1, the
-* 8 MHz clock and a later read. The first evaluation edge comes 15.625 ns
-* in at either clock: a low-noise reset of 62.5 ns gave the same trips to
-* 3 uV (tt, trim 8'h80 and 8'hC0) in 1.75 times the run time. The read and
-* stop times reach .control through .csparam.
+* 8 MHz clock and a later read. The operating point at t = 0 is the
+* comparator's reset, so the first evaluation edge comes 2 ns in at either
+* clock: a reset of 15.625 ns or 62.5 ns gave the same trips to 3 uV (tt,
+* both modes, trim 8'h80 and 8'hC0) in up to 1.8 times the run time. The
+* read and stop times reach .control through .csparam.
 .param lownoise_level = 0
 .param clock_period   = 31.25n
 .param read_delay     = 6n
-.param first_edge     = 15.625n
+.param first_edge     = 2n
 .param halvings       = 12
 .csparam halvings = {halvings}
 .csparam t_read = {first_edge + read_delay}

@@ -42,7 +42,8 @@ class TrimError(ValueError):
 # Trip points and weights
 # ------------------------------------------------------------------------
 
-def _trip(folder, mode, code):
+def trip(folder, mode, code):
+    """Trip point in V of the comparator alone at one trim code and mode."""
     params = dict(blocks.OFFSET_MODES[mode], trim_code=code, halvings=HALVINGS)
     text = run_deck(blocks.BENCHES / "comparator_offset.sp",
                     os.path.join(folder, f"trim_{mode}_{code:02x}"), params)
@@ -52,7 +53,7 @@ def _trip(folder, mode, code):
 def measure(folder, mode):
     """{code: trip point in V} of one mode over CODES."""
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        trips = pool.map(lambda code: _trip(folder, mode, code), CODES)
+        trips = pool.map(lambda code: trip(folder, mode, code), CODES)
         return dict(zip(CODES, trips))
 
 
