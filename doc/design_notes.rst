@@ -488,32 +488,83 @@ unknown net or a garbled line.
 7 Offset calibration
 ====================
 
-7.1 Trim units extracted one by one
------------------------------------
+7.1 Trim fingers merged for simulation
+--------------------------------------
 
-The first drawn trim put two banks of NMOS gate capacitors (0.15/0.23 um) on the
-integration nodes, 127 units to a bank, binary by unit count so the
-weights stay exact multiples. Magic extracts each unit as a device of its
-own, so the extracted comparator held 441 devices against 41, and a run
-of comparator_noise at typical took over 7 minutes of one core against
-47 s (a development run with the drawn trim, stopped there). Every bench
-that simulates the comparator would slow down alike, and the converter's
-benches by about half, which CI cannot hold. The trim is kept out of the
-macro until each bank bit is drawn as one device, with its weight checked
-again by the trim-weight bench, because a wider device's edges no longer
-scale with its width. signoff/pending lists it.
+The trim puts 127 unit gate capacitors (0.15/0.23 um) on each integration
+node, and Magic extracts every finger as a device of its own: the drawn
+comparator extracts to 429 devices. With an earlier drawing of the trim
+in that form, a run of comparator_noise at typical took over 7 minutes of
+one core against 47 s without the trim, and every bench that simulates
+the comparator slowed down alike. The build therefore extracts the
+comparator as the sign-off's LVS does and merges parallel fingers of one
+model, size and terminals into one device with m equal to their count
+(`make merged`, nyala_sar/extracted.py). Each merged device carries the
+fingers' summed junction areas and perimeters, shared equally, and
+pre_layout=0, since its junctions are extracted. signoff takes the result
+through the cell's extracted key and matches it against the schematic.
+The merged comparator has 146 devices.
 
-7.2 A calibration search slower than planned
+Magic's own merge was tried first and dropped: it keeps the first
+finger's junction areas, and the kit's extraction gives a shared
+diffusion wholly to one finger, so a merged 64-unit bit carried 64 times
+its source area. On the comparator before the trim, a development run of
+comparator_decision at slow gave 4.4054 ns with the merged netlist and
+4.4036 ns with signoff's own extraction.
+
+7.2 Bit lines driven unequally
+------------------------------
+
+The first trim drove each bit line from a NAND of the bank's sign and
+the bit. An idle line then had one PMOS on or two, by the sign. The
+integration swing kicks the lines through the units, and the line with
+the weaker pull-up settled more slowly, so the sign alone moved the trip
+by 2.9 mV in fast mode at tt on the schematic (-1.45 mV at 8'h80 against
++1.49 mV at 8'h00) and by 0.22 mV in low-noise mode. With the NAND PMOS
+ten times wider the difference fell to 0.29 mV, which confirmed the cause.
+Every line is now driven by an inverter from a NOR of the inverted sign
+and the inverted bit, so a line sees one transistor in either state. The
+schematic then gave -0.0016 mV at 8'h80.
+
+7.3 The 64-unit line settled slowest
+------------------------------------
+
+With minimum line inverters the line of bit 6 settled its kick more
+slowly than the small lines, so its units counted for less: on the
+schematic at tt in fast mode, bit 6 alone moved the trip 27.0 mV against
+31.4 mV for bits 5 to 0 together, and the step from 8'hBF to 8'hC0 had
+the wrong sign. The line inverter of bit k is now 2^k minimum devices, so
+every line settles alike. The same runs then gave 28.48 mV at 8'hBF and
+28.87 mV at 8'hC0, a step of +0.39 mV.
+
+7.4 Trim weights as linear ones
+-------------------------------
+
+The trip grows less than linearly with the capacitance that the trim
+adds, and a bit measured alone already carries its own share of that
+compression. Summing such weights and compressing the sum once more gave
+steps of the wrong sign at the major carries, which the circuit does not
+have. nyala_sar/trim.py therefore fits linear weights and one
+compression factor per sign: each weight is chosen so that its bit alone
+gives back its measured trip, and the factor so that all bits give the
+extreme's. The model takes them in the same form.
+
+7.5 Bisection from the reset operating point
 --------------------------------------------
 
+The trim weights take 36 bisections of 16 halvings per corner, most of
+the calibration bench's time. The operating point at the start of the
+offset deck is the comparator's reset, so its first evaluation edge now
+comes 2 ns in. Development runs at tt in both modes, at 8'h80 and
+8'hC0, gave the same trips to 3 uV with resets of 15.625 ns and 62.5 ns,
+which took up to 1.8 times as long.
+
+7.6 The transistor search
+-------------------------
+
 The transistor search of the real sar_ctrl around the switches, the
-comparator with the drawn trim and the latch ran for more than 24 minutes
-of one core at the slow corner, at reltol 1e-5 and 0.24 ns steps, and was
-stopped. With a comparator without the trim's units the same deck took
-about 6 minutes at typical. The plan's 30 s a search assumed neither the
-tighter tolerance nor the trim's units. The search needs no tighter
-tolerance than the conversions, because the residual is found afterwards
-by bisection at the stored codes, so the deck, which waits with the trim
-outside this revision, was set to the sign-off's reltol of 1e-4 and
-0.49 ns steps. Its time with the trim drawn as one device a bit has not
-been run.
+comparator and the latch took about 8 minutes of one core at typical on
+the schematic netlists, and the two bisections at the stored codes about
+3 minutes more. It runs at the sign-off's reltol of 1e-4 and needs no
+tighter tolerance, because the residual is found afterwards by bisection
+at the stored codes.
