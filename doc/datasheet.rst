@@ -49,8 +49,7 @@ valid           out        high for the one cycle in which data is new
 ==============  =========  ====================================================
 
 sar_ctrl also drives trim[7:0], the comparator's offset trim code of the
-mode in use, from registers. The comparator's trim is not yet in the
-macro (section 9), so a calibration stores codes that act on nothing.
+mode in use, from registers to the analog macro's trim inputs.
 
 3 Timing diagram
 ================
@@ -417,9 +416,12 @@ need.
 
 sar_comparator is a double-tail comparator with an 8/1.0 um NMOS input
 pair, cascoded by 4/0.13 um NMOS with their gates on vdd. In low-noise mode
-a switched cap_cmim roughly doubles the integration capacitance (about 35
-to 40 fF per side in fast mode and 60 to 70 fF in low-noise mode) and the
-fast-mode tail is turned off. The precharge devices hold the integration
+a switched 3.6 um cap_cmim is added to each integration node and the
+fast-mode tail (0.7/0.5 um) is turned off. The offset trim (section 4.3)
+hangs two banks of NMOS gate capacitors on the integration nodes, and
+their bit lines are static during a conversion, so the drawn trim and its
+wiring (about 42 fF per node, 23 fF of it to the bank lines) are part of
+the integration capacitance in both modes. The precharge devices hold the integration
 nodes at vdd until release, made from evalb by a slow stage and two fast
 inverters, rises about 1.9 ns after the tail turns on at ss, 1.08 V,
 -20 C. The tail's kick on the top plates dies out in that time, and the

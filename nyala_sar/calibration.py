@@ -21,10 +21,10 @@ import numpy as np
 
 from nyala_sar import blocks, model, trim
 
-# Untrimmed offset sigma (V) of each corner, from the comparator_offset row
-# (30 mismatch samples, extracted comparator) of the CI sign-off run that
-# README and doc/notes_comparator.rst record. That run predates the trim
-# banks.
+# Untrimmed offset sigma (V) of each corner, the larger of two sign-off
+# runs of the comparator_offset row (30 mismatch samples each): 2.33, 2.20
+# and 2.79 mV before the trim (revision 74801d0), 1.78, 1.71 and 2.03 mV
+# with it (revision 673e1b5).
 OFFSET_SIGMA_V = {
     "typical": 2.33e-3,
     "slow":    2.20e-3,

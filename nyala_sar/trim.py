@@ -4,7 +4,7 @@
 """Trim weights of the comparator at the run's corner.
 
 The comparator's trip point is found by bisection (comparator_offset.sp,
-16 halvings) at the trim codes below, in each mode at this corner. Each
+to about 3 uV) at the trim codes below, in each mode at this corner. Each
 magnitude bit is run alone with either sign, and the two extremes give
 the compression of the summed weights:
 
@@ -19,19 +19,29 @@ The rows judge the trip of the codes in the order -127 .. -1, 0 .. +127
 """
 
 import concurrent.futures
+import math
 import os
 
 from nyala_sar import blocks
-from nyala_sar.spice_run import run_deck
+from nyala_sar.spice_run import SpiceError, run_deck
 
 BITS       = 7
 SIGN       = 0x80
-HALVINGS   = 16
 WORKERS    = 4
 
-# Zero, each bit alone with either sign, and both extremes
-CODES = ([SIGN, 0x00] + [SIGN | 1 << bit for bit in range(BITS)]
-         + [1 << bit for bit in range(BITS)] + [0xFF, 0x7F])
+# Bisection: the window is narrowed about the expected trip and halved to
+# RESOLUTION or finer. A window that misses the trip is run again at the
+# deck's full +/-102.4 mV.
+RESOLUTION   = 3.2e-6
+FULL_WINDOW  = 0.1024
+FIRST_WINDOW = 3.2e-3
+SPREAD       = 0.35
+MARGIN       = 0.4e-3
+
+# Zero and bit 0 with either sign first, which give the unit; then every
+# other bit alone with either sign, and both extremes
+FIRST = [SIGN, 0x00, SIGN | 1, 0x01]
+CODES = FIRST + [SIGN | 1 << bit for bit in range(1, BITS)] + [1 << bit for bit in range(1, BITS)] + [0xFF, 0x7F]
 
 
 class TrimError(ValueError):
@@ -42,19 +52,45 @@ class TrimError(ValueError):
 # Trip points and weights
 # ------------------------------------------------------------------------
 
-def trip(folder, mode, code):
-    """Trip point in V of the comparator alone at one trim code and mode."""
-    params = dict(blocks.OFFSET_MODES[mode], trim_code=code, halvings=HALVINGS)
-    text = run_deck(blocks.BENCHES / "comparator_offset.sp",
-                    os.path.join(folder, f"trim_{mode}_{code:02x}"), params)
+def _halvings(window):
+    return max(1, math.ceil(math.log2(2 * window / RESOLUTION)))
+
+
+def trip(folder, mode, code, center=0.0, window=FULL_WINDOW):
+    """Trip point in V of the comparator alone at one trim code and mode,
+    bisected in center +/- window."""
+    params = dict(blocks.OFFSET_MODES[mode], trim_code=code, halvings=_halvings(window),
+                  center=f"{center:.9g}", window=f"{window:.9g}")
+    path = os.path.join(folder, f"trim_{mode}_{code:02x}")
+    try:
+        text = run_deck(blocks.BENCHES / "comparator_offset.sp", path, params)
+    except SpiceError as error:
+        if "does not bracket" not in str(error) or window >= FULL_WINDOW:
+            raise
+        return trip(folder, mode, code)
     return blocks.read_offset(text)
+
+
+def _expected(code, zero, unit):
+    """Trip expected from the unit count of the magnitude, and its window."""
+    count = code & (SIGN - 1)
+    shift = count * unit if code & SIGN else -count * unit
+    return zero + shift, SPREAD * count * unit + MARGIN
 
 
 def measure(folder, mode):
     """{code: trip point in V} of one mode over CODES."""
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        trips = pool.map(lambda code: trip(folder, mode, code), CODES)
-        return dict(zip(CODES, trips))
+        first = pool.map(lambda code: trip(folder, mode, code, window=FIRST_WINDOW), FIRST)
+        trips = dict(zip(FIRST, first))
+        zero = trips[SIGN]
+        unit = (trips[SIGN | 1] - trips[0x00 | 1]) / 2
+        if unit <= 0:
+            raise TrimError(f"{mode}: bit 0 moves the trip by {unit * 1e3:.4f} mV, expected a rise")
+        rest = [code for code in CODES if code not in trips]
+        later = pool.map(lambda code: trip(folder, mode, code, *_expected(code, zero, unit)), rest)
+        trips.update(zip(rest, later))
+    return trips
 
 
 def _linear(weights, full):

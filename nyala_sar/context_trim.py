@@ -1,0 +1,64 @@
+# context_trim.py --------------------------------------------------------
+# Comparator trip shifts on the arrays with a trimmed comparator
+# ------------------------------------------------------------------------
+"""Command bench comparator_context_trimmed.
+
+A comparator whose calibration stores a trim code at an extreme has an
+untrimmed offset of about the same size and the other sign, and its trip
+sits near zero. The trip of the comparator alone at the code given by
+the run (SIGNOFF_TRIM_CODE) is found by bisection, planted in series
+with inp so that it cancels the trim, and comparator_context then
+measures the trip shifts on the arrays as it does untrimmed. Without
+the planted offset the trip would sit tens of millivolts from the two
+residues from which the deck interpolates it.
+"""
+
+import os
+import re
+from pathlib import Path
+
+from nyala_sar import blocks, model, trim
+from nyala_sar.spice_run import run_deck
+
+FIGURES = ("residue_lsb", "extreme_lsb")
+LINE    = re.compile(r"^(residue_lsb|extreme_lsb)\s*=\s*(\S+)\s*$")
+
+
+def read_shifts(text):
+    """{figure: LSB} from the context deck's log, each printed once."""
+    found = {}
+    for line in text.split("\n"):
+        if not line.startswith(FIGURES):
+            continue
+        match = LINE.match(line.strip())
+        if not match or not re.fullmatch(blocks.NUMBER, match[2]):
+            raise blocks.BlockError(f"unreadable line: {line.strip()!r}")
+        if match[1] in found:
+            raise blocks.BlockError(f"{match[1]} is printed twice")
+        found[match[1]] = float(match[2])
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise blocks.BlockError(f"no line for {', '.join(missing)} in the context log")
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    word = os.environ.get("SIGNOFF_TRIM_CODE", "")
+    if not re.fullmatch(r"\d+", word) or not 0 <= int(word) <= 255:
+        raise ValueError(f"SIGNOFF_TRIM_CODE is {word!r}, expected a code from 0 to 255")
+    code = int(word)
+
+    planted = trim.trip(folder, "fast", code)
+    text = run_deck(blocks.BENCHES / "comparator_context.sp", folder / "comparator_context",
+                    {"trim_code": code, "planted_offset": f"{planted:.9g}"})
+    shifts = read_shifts(text)
+
+    print(f"context_trim: trim 8'h{code:02x}, trip {planted * 1e3:+.4f} mV planted against it")
+    print(f"planted_offset_mv = {planted * 1e3:.4f}")
+    for name in FIGURES:
+        print(f"{name} = {shifts[name]:.6g}")
+
+
+if __name__ == "__main__":
+    model.run_command(main, "comparator_context_trimmed")

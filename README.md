@@ -17,9 +17,9 @@ input pair is cascoded, and the integration starts about 2 ns after the
 tail turns on, so the comparator's trip does not follow the DAC's state.
 The conversion control is a synchronous SystemVerilog state machine with
 clock-gated register banks. It also runs the comparator's offset
-calibration (cal, cal_busy and one trim code per mode), but the
-comparator's trim is not yet in the macro, so the codes act on nothing
-yet; signoff/pending lists the trim and its rows.
+calibration: on cal it finds one sign-magnitude trim code per mode, and
+the comparator's trim (two banks of binary-weighted gate capacitors on
+its integration nodes) takes the code of the mode in use.
 
 ```
  vinp ─[Rsrc]─┬─ sar_bootstrap ──┬── top_p ──────────────┐
@@ -30,7 +30,7 @@ yet; signoff/pending lists the trim and its rows.
  vinn ─[Rsrc]─┴─ sar_bootstrap ──┬── top_n ─────────────┤               │◄──│clock gate, │◄── comp_en    │
                                  └─ sar_cdac (n side) ◄─┴───────────────┘   │SR latch    │               │
                                                                             └────────────┘               │
- clk ──► sar_ctrl (SystemVerilog) ── sample, park, comp_en, lownoise, up/dn[8:0] x2, data[9:0], valid ◄──┘
+ clk, cal ──► sar_ctrl (SystemVerilog) ── sample, park, comp_en, lownoise, trim[7:0], up/dn[8:0] x2, data[9:0], valid, cal_busy ◄──┘
 ```
 
 ## Results
@@ -147,7 +147,8 @@ signoff judges what the project builds and is not part of it. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending.
 
-The main job builds every netlist, every drawn cell's layout and the logic
+The main job builds every netlist, every drawn cell's layout, the
+comparator's extraction with its parallel fingers merged, and the logic
 from source, installs the Python packages of requirements.txt and runs the
 whole sign-off, one configuration after the other:
 
@@ -182,14 +183,14 @@ takes about 4 minutes of one bench.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells and symbols (sar_bootstrap, sar_bp_logic, sar_bp_switch, sar_comparator, sar_comp_latch), drawn by hand |
+| xschem/ | leaf cells and symbols (sar_bootstrap, sar_bp_logic, sar_bp_switch, sar_comparator, sar_comp_latch), drawn by hand, and the comparator's trim (sar_comp_trim, typed out by make_comp_trim.py) |
 | layout/ | one Magic script per drawn cell (sar_bootstrap, sar_cdac, sar_comp_latch, sar_comparator), the plot script and the own rule script |
 | spice/ | the capacitor array (typed out by make_cdac.py), the analog macro and the logic's d_cosim wrapper |
 | rtl/ | sar_ctrl, the conversion control, and its co-simulation wrapper |
 | model/ | nyala_sar_model, the real-number model of the analog macro |
 | benches/ | ngspice testbenches, the SystemVerilog benches of the model and the logic, and the crossings configuration |
 | flow/ | the OpenROAD flow of sar_ctrl: configuration, constraints and its script |
-| nyala_sar/ | Python measurements and command benches: end-point fit, noise integration, CDF fit, the model's parameters and benches, spectra, block runs, the logic's runner, the SPICE netlist reader, the flow's loads and report |
+| nyala_sar/ | Python measurements and command benches: end-point fit, noise integration, CDF fit, the model's parameters and benches, spectra, block runs, the trim weights and the calibration benches, the logic's runner, the SPICE netlist reader, the merged extraction, the flow's loads and report |
 | tests/ | tests of the Python code and the rule script; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | datasheet and its plots, design review, design notes, block notes |
 | signoff/ | sign-off configurations (the converter and each drawn cell), the locked limits and the pending list |
