@@ -9,20 +9,16 @@
 .csparam window = {window}
 
 * Fast mode by default. A low-noise run sets lownoise_level = 1, the
-* 8 MHz clock, a later read and a longer step cap, 60 ps against 19.37 ps,
-* in proportion to its longer integration window; the trips at 8'h80 and
-* 8'hC0 (tt) came out the same to 3 uV. The operating point at t = 0 is
-* the comparator's reset, so the first evaluation edge comes 2 ns in at
-* either clock: a reset of 15.625 ns or 62.5 ns gave the same trips to
-* 3 uV (tt, both modes, trim 8'h80 and 8'hC0) in up to 1.8 times the run
-* time. The read and stop times reach .control through .csparam.
+* 8 MHz clock and a later read. The operating point at t = 0 is the
+* comparator's reset, so the first evaluation edge comes 2 ns in at either
+* clock: a reset of 15.625 ns or 62.5 ns gave the same trips to 3 uV (tt,
+* both modes, trim 8'h80 and 8'hC0) in up to 1.8 times the run time. The
+* read and stop times reach .control through .csparam.
 .param lownoise_level = 0
 .param clock_period   = 31.25n
 .param read_delay     = 6n
 .param first_edge     = 2n
 .param halvings       = 12
-.param max_step       = 19.37p
-.csparam max_step = {max_step}
 .csparam halvings = {halvings}
 .csparam t_read = {first_edge + read_delay}
 .csparam t_stop = {first_edge + read_delay + 0.375n}
@@ -90,7 +86,6 @@ save v(decision) v(vdd)
 set t_read = "$&t_read"
 set t_stop = "$&t_stop"
 set halvings = "$&halvings"
-set max_step = "$&max_step"
 set center = "$&center"
 set window = "$&window"
 
@@ -98,7 +93,7 @@ let low = $center - $window
 set low = $&low
 alterparam vdiff = $low
 reset
-tran 20p $t_stop 0 $max_step
+tran 20p $t_stop 0 19.37p
 meas tran decision_low find v(decision) at=$t_read
 let low_ok = decision_low lt v(vdd)[0] / 2
 set low_ok = $&low_ok
@@ -107,7 +102,7 @@ let high = $center + $window
 set high = $&high
 alterparam vdiff = $high
 reset
-tran 20p $t_stop 0 $max_step
+tran 20p $t_stop 0 19.37p
 meas tran decision_high find v(decision) at=$t_read
 let high_ok = decision_high gt v(vdd)[0] / 2
 set high_ok = $&high_ok
@@ -118,7 +113,7 @@ if $low_ok and $high_ok
     set middle = $&middle
     alterparam vdiff = $middle
     reset
-    tran 20p $t_stop 0 $max_step
+    tran 20p $t_stop 0 19.37p
     meas tran decision_middle find v(decision) at=$t_read
     let resolved_high = decision_middle gt v(vdd)[0] / 2
     if resolved_high

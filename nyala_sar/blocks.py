@@ -13,11 +13,10 @@ BENCHES = ROOT / "benches"
 
 # Low-noise outputs came vdd/2 apart within 5.7 ns at 1 mV and 6.3 ns at
 # 10 uV (typical and slow corners), so that mode is read 20 ns after its
-# evaluation edge, long before clk rises 62.5 ns after it. Its integration
-# is five times longer, so its time step is capped at 60 ps.
+# evaluation edge, long before clk rises 62.5 ns after it.
 OFFSET_MODES = {
     "fast":      {},
-    "low_noise": {"lownoise_level": 1, "clock_period": "125n", "read_delay": "20n", "max_step": "60p"},
+    "low_noise": {"lownoise_level": 1, "clock_period": "125n", "read_delay": "20n"},
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
