@@ -559,6 +559,14 @@ comes 2 ns in. Development runs at tt in both modes, at 8'h80 and
 8'hC0, gave the same trips to 3 uV with resets of 15.625 ns and 62.5 ns,
 which took up to 1.8 times as long.
 
+Each trim bisection is also narrowed about the trip that the unit count
+predicts from bit 0, with 35% of it and 0.4 mV to spare, and halved to
+3.2 uV or finer, which takes about a quarter fewer transients than the
+full +/-102.4 mV. A window that misses the trip is run again in full. A
+step cap of 60 ps in low-noise mode, in proportion to its longer
+integration, gave the same trips at tt in half the time, but stopped on
+a too-small time step at ff, so both modes keep 19.37 ps.
+
 7.6 The transistor search
 -------------------------
 
@@ -568,3 +576,20 @@ the schematic netlists, and the two bisections at the stored codes about
 3 minutes more. It runs at the sign-off's reltol of 1e-4 and needs no
 tighter tolerance, because the residual is found afterwards by bisection
 at the stored codes.
+
+7.7 Trip shifts at the trim's extremes
+--------------------------------------
+
+comparator_context run with the trim at 8'h7F and 8'hFF gave trip shifts
+of up to 0.56 LSB after the MSB step and 0.68 LSB with every group
+switched at ff (the clean-clone run of revision 673e1b5), against 0.025
+LSB at 8'h80. The deck finds each state's trip by interpolating between
+two residues near zero, and with the trim at an extreme the trip sat
+about 36 mV away, where the first stage is far from linear, and the top
+plates stood 36 mV apart at the decision. A comparator whose calibration
+stores an extreme code has an untrimmed offset of about that size and the
+other sign, so its trip sits near zero. The trimmed rows now run
+comparator_context_trimmed, which finds the trip at the code by bisection
+and plants it in series with inp, so the trim cancels it. A development
+run at ff then gave 0.022 LSB after the MSB step and 0.017 LSB with every
+group switched.
