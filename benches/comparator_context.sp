@@ -13,10 +13,6 @@
 .param step    = 0.39
 .param full    = 0.78  $ the estimate that the control section corrects
 
-* An offset in series with inp, which a trimmed run sets to cancel its
-* trim, so the trip stays near zero, as in a calibrated comparator
-.param planted_offset = 0
-
 * ------------------------------------------------------------------------
 * Supply and references
 * ------------------------------------------------------------------------
@@ -120,8 +116,7 @@ xdac_n top_n up_n8 up_n_rest up_n_rest up_n_rest up_n_rest up_n_rest up_n_rest u
 + dn_n8 dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest dn_n_rest
 + vrefp vrefn vcm vdd vss sar_cdac
 
-vplanted    inp_planted top_p {planted_offset}
-xcomparator inp_planted top_n eval evalb lownoise outp outn vdd vss
+xcomparator top_p top_n eval evalb lownoise outp outn vdd vss
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_comparator
 xlatch      clk comp_en outp outn eval evalb decision vdd vss sar_comp_latch
 

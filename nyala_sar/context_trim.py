@@ -6,11 +6,17 @@
 A comparator whose calibration stores a trim code at an extreme has an
 untrimmed offset of about the same size and the other sign, and its trip
 sits near zero. The trip of the comparator alone at the code given by
-the run (SIGNOFF_TRIM_CODE) is found by bisection, planted in series
-with inp so that it cancels the trim, and comparator_context then
+the run (SIGNOFF_TRIM_CODE) is found by bisection and planted in series
+with inp, so that the trim cancels it, and comparator_context then
 measures the trip shifts on the arrays as it does untrimmed. Without
 the planted offset the trip would sit tens of millivolts from the two
 residues from which the deck interpolates it.
+
+The source is added to a copy of the deck in the run folder. The deck
+itself keeps its comparator on the top plates: a 0 V source there moved
+its residue shift at slow from 0.0416 to 0.0502 LSB (the clean-clone
+runs of revisions 673e1b5 and 012aa9f), which is the spread of its
+numerics, not of the circuit.
 """
 
 import os
@@ -21,6 +27,11 @@ from nyala_sar import blocks, model, trim
 from nyala_sar.spice_run import run_deck
 
 FIGURES = ("residue_lsb", "extreme_lsb")
+
+COMPARATOR = "xcomparator top_p top_n "
+PLANTED    = (".param planted_offset = 0\n"
+              "vplanted    inp_planted top_p {planted_offset}\n"
+              "xcomparator inp_planted top_n ")
 LINE    = re.compile(r"^(residue_lsb|extreme_lsb)\s*=\s*(\S+)\s*$")
 
 
@@ -42,6 +53,13 @@ def read_shifts(text):
     return found
 
 
+def planted_deck(text):
+    """The context deck with planted_offset in series with the comparator's inp."""
+    if text.count(COMPARATOR) != 1:
+        raise blocks.BlockError(f"the context deck has {text.count(COMPARATOR)} lines {COMPARATOR!r}, expected one")
+    return text.replace(COMPARATOR, PLANTED, 1)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     word = os.environ.get("SIGNOFF_TRIM_CODE", "")
@@ -50,7 +68,9 @@ def main():
     code = int(word)
 
     planted = trim.trip(folder, "fast", code)
-    text = run_deck(blocks.BENCHES / "comparator_context.sp", folder / "comparator_context",
+    deck = folder / "comparator_context_planted.sp"
+    deck.write_text(planted_deck((blocks.BENCHES / "comparator_context.sp").read_text()))
+    text = run_deck(deck, folder / "comparator_context",
                     {"trim_code": code, "planted_offset": f"{planted:.9g}"})
     shifts = read_shifts(text)
 

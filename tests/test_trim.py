@@ -108,3 +108,15 @@ def test_context_shifts_read():
 def test_garbled_context_log_raises(text):
     with pytest.raises(BlockError):
         context_trim.read_shifts(text)
+
+
+def test_planted_deck_puts_the_source_before_inp():
+    text = "* deck\nxcomparator top_p top_n eval evalb\n+ more\n.end\n"
+    deck = context_trim.planted_deck(text)
+    assert "vplanted    inp_planted top_p {planted_offset}\nxcomparator inp_planted top_n eval evalb" in deck
+    assert ".param planted_offset = 0" in deck
+
+
+def test_planted_deck_needs_one_comparator():
+    with pytest.raises(BlockError):
+        context_trim.planted_deck("* deck\n.end\n")
