@@ -166,6 +166,64 @@ sampled input, so the input range is smaller than the 1.6 V full scale and
 codes 0 and 1023 are reached about 775 mV from mid-scale (section 5.3). An
 end-point correction removes this gain error.
 
+4.3 Offset trim
+---------------
+
+The trim hangs two banks of NMOS gate capacitors on the comparator's
+integration nodes, bank p on the node of inp and bank n on the node of
+inn. Bit k of the magnitude holds 2^k units of 0.15/0.23 um, and trim[7]
+selects the bank: a selected unit's bit line is pulled low, so its
+channel adds its gate capacitance to the node and slows that side, and
+an idle line rests at vdd. 8'h80 and 8'h00 select no unit. Every line is
+driven by its own inverter, sized with its bit, and the lines change only
+with the code, so the trim adds the same capacitance in every phase and
+mode.
+
+The trim's weights are found at every corner by bisection of the
+comparator's trip with each magnitude bit alone, in either sign, and at
+both extremes. The trip grows a little less than linearly with the
+units, and the steps between neighbouring codes follow from linear
+weights and one compression factor fitted to those trips. They are
+listed below for each mode and corner, with the largest residual offset
+of 10,000 seeded calibrations in the model at that corner, whose
+untrimmed offsets are drawn with a sigma of 2.33, 2.20 and 2.79 mV at
+typical, slow and fast. Range is the trip's move from 8'h80 to 8'hFF (up)
+and to 8'h7F (down).
+
+==========  =======  ========  ========  ========  ============  =============  =========
+Mode        Corner   Unit      Up        Down      Largest step  Smallest step  Residual
+==========  =======  ========  ========  ========  ============  =============  =========
+Fast        typical  0.279 mV  29.90 mV  29.88 mV  0.289 mV      0.189 mV       0.230 LSB
+Fast        slow     0.210 mV  22.54 mV  22.53 mV  0.209 mV      0.151 mV       0.202 LSB
+Fast        fast     0.341 mV  37.76 mV  37.76 mV  0.367 mV      0.242 mV       0.276 LSB
+Low-noise   typical  0.144 mV  16.18 mV  16.18 mV  0.152 mV      0.105 mV       0.139 LSB
+Low-noise   slow     0.113 mV  12.50 mV  12.50 mV  0.113 mV      0.086 mV       0.119 LSB
+Low-noise   fast     0.185 mV  20.06 mV  20.06 mV  0.184 mV      0.136 mV       0.158 LSB
+==========  =======  ========  ========  ========  ============  =============  =========
+
+The smallest range is the low-noise mode's at slow and the largest step
+the fast mode's at fast, the two ends of the step's spread over mode and
+corner. Both hold their limits (at least 12 mV, at most 0.4 mV) with
+little to spare: 12.50 mV at slow in low-noise mode and 0.367 mV at fast
+in fast mode.
+
+On transistors, the real sar_ctrl in d_cosim calibrates the extracted
+comparator, the latch and the sampling switches around lumped arrays,
+with an offset planted in series with inp, right after a full-scale
+conversion. The trip left at each stored code is then found by
+bisection. The two runs are listed below.
+
+=======  ========  ======================  ======================
+Corner   Planted   Fast mode               Low-noise mode
+=======  ========  ======================  ======================
+typical  -4.5 mV   8'h11, 0.095 LSB left   8'h20, 0.015 LSB left
+slow     +8.0 mV   8'hA8, 0.089 LSB left   8'hCC, 0.087 LSB left
+=======  ========  ======================  ======================
+
+cal_busy was high from 640.9 ns to 20328.4 ns in both runs, and the top
+plates stood 0.44 uV (typical) and 2.7 uV (slow) apart when the first
+sign decision was made.
+
 5 Characteristics
 =================
 
@@ -184,37 +242,49 @@ Characteristic                               Limit               Value       Cor
 Resolution                                                       10 bit
 Conversion rate, fast mode                                       2 MS/s
 Conversion rate, low-noise mode                                  500 kS/s
-Input range, differential                    at least 1.55 V     1.5505 V    fast     extracted
-Conversion error after end-point correction  at most 1 LSB       0.598 LSB   fast     extracted
-Conversion error through a mode change       at most 1 LSB       0.022 LSB   typical  extracted
-Supply current, fast mode, analog macro      at most 300 uA      20.8 uA     typical  extracted
-Comparator noise, low-noise mode (estimate)  at most 250 uV      179 uV rms  fast     extracted
-Comparator noise, fast mode (estimate)       at most 450 uV      310 uV rms  fast     extracted
-Low-noise over fast-mode noise               at most 0.8         0.577       fast     extracted
-Low-noise over fast-mode window              at least 5          5.79        fast     extracted
-Comparator offset sigma, untrimmed           at most 5 mV        2.79 mV     fast     extracted
-Decision time at 1 mV, fast mode             at most 6 ns        4.48 ns     slow     extracted
-Trip shift on the arrays after the MSB step  at most 0.05 LSB    0.025 LSB   slow     extracted
-Trip shift with every group switched         at most 0.05 LSB    0.022 LSB   slow     extracted
-Lowest switched-capacitor plate voltage      at least -0.1 V     -0.031 V    fast     extracted
+Input range, differential                    at least 1.55 V     1.5504 V    fast     extracted
+Conversion error after end-point correction  at most 1 LSB       0.426 LSB   slow     extracted
+Conversion error through a mode change       at most 1 LSB       0.020 LSB   typical  extracted
+Supply current, fast mode, analog macro      at most 300 uA      24.3 uA     typical  extracted
+Comparator noise, low-noise mode (estimate)  at most 250 uV      154 uV rms  fast     extracted
+Comparator noise, fast mode (estimate)       at most 450 uV      263 uV rms  fast     extracted
+Low-noise over fast-mode noise               at most 0.8         0.586       fast     extracted
+Low-noise over fast-mode window              at least 5          5.38        fast     extracted
+Comparator offset sigma, untrimmed           at most 5 mV        2.04 mV     fast     extracted
+Decision time at 1 mV, fast mode             at most 6 ns        4.87 ns     slow     extracted
+Trip shift on the arrays after the MSB step  at most 0.05 LSB    0.032 LSB   slow     extracted
+Trip shift with every group switched         at most 0.05 LSB    0.015 LSB   slow     extracted
+Lowest switched-capacitor plate voltage      at least -0.1 V     -0.024 V    fast     extracted
 DAC error 13 ns after the 256-unit step      at most 0.1 LSB     0.049 LSB   slow     extracted
 Switch gate-source voltage                   at most 1.65 V      1.335 V     fast     extracted
 Switch gate-drain voltage                    at most 1.65 V      1.482 V     fast     extracted
+Trim range, each mode and direction          at least 12 mV      12.50 mV    slow     extracted
+Largest trim step, either mode               at most 0.4 mV      0.367 mV    fast     extracted
+Smallest trim step, either mode              at least 0          0.086 mV    slow     extracted
+Residual offset, 10,000 calibrations a mode  at most 0.5 LSB     0.276 LSB   fast     model
+Residual offset, transistor calibration      at most 0.5 LSB     0.095 LSB   typical  extracted
+Noise, trim at 8'h7F and 8'hFF, low-noise    at most 250 uV      157 uV rms  fast     extracted
+Noise, trim at 8'h7F and 8'hFF, fast mode    at most 450 uV      280 uV rms  fast     extracted
+Noise ratio, trim at 8'h7F and 8'hFF         at most 0.8         0.616       fast     extracted
+Window ratio, trim at 8'h7F and 8'hFF        at least 5          5.25        fast     extracted
+Decision time, trim at 8'h7F and 8'hFF       at most 6 ns        5.08 ns     slow     extracted
+Plate voltage, trim at 8'h7F and 8'hFF       at least -0.1 V     -0.024 V    fast     extracted
+Trip shifts, trim at 8'h7F and 8'hFF         at most 0.05 LSB    0.021 LSB   fast     extracted
 DNL, worst of 200 mismatch instances         within 0.5 LSB      0.282 LSB   none     model
 INL, worst of 200 mismatch instances                             0.333 LSB   none     model
 DNL of the extracted array, no mismatch      at most 0.1 LSB     0.021 LSB   none     model
 Model codes against transistor codes         within 1 LSB        1 LSB       all      model
-ENOB, low-noise mode, -0.5 dBFS (stretch)    at least 9.3 bit    9.81 bit    fast     model
-ENOB, fast mode, -0.5 dBFS                                       9.63 bit    fast     model
+ENOB, low-noise mode, -0.5 dBFS (stretch)    at least 9.3 bit    9.83 bit    fast     model
+ENOB, fast mode, -0.5 dBFS                                       9.69 bit    fast     model
 SFDR, low-noise mode                                             83.2 dB     typical  model
 CDF fit width against the noise given        within 5%           0.7%        all      model
 CDF fit V50 against the offset given         within 5% of width  0.2%        all      model
 Logic bench failures                         0                   0           none     logic
 Unknown outputs after reset                  0                   0           none     logic
 Route violations                             0                   0           none     logic
-Setup slack, slow and fast, 5% derate        at least 0          0.587 ns    slow     logic
-Hold slack, slow and fast, 5% derate         at least 0          0.115 ns    fast     logic
-Logic current at 32 MHz, simulated activity  at most 45 uA       37.9 uA     typical  logic
+Setup slack, slow and fast, 5% derate        at least 0          0.612 ns    slow     logic
+Hold slack, slow and fast, 5% derate         at least 0          0.120 ns    fast     logic
+Logic current at 32 MHz, simulated activity  at most 45 uA       37.7 uA     typical  logic
 Logic die                                    at most 16,000 um2  14,666 um2  none     logic
 Logic registers, with both trim codes        at most 60          55          none     logic
 ===========================================  ==================  ==========  =======  =========
@@ -222,10 +292,17 @@ Logic registers, with both trim codes        at most 60          55          non
 The comparator noise is an estimate from .noise. ngspice has no periodic
 noise analysis, so the input-referred spectrum of the integrating first
 stage is weighted by the integration window, from the release of the
-precharge to the second stage's trip (0.68 ns in fast mode and 3.93 ns in
+precharge to the second stage's trip (1.08 ns in fast mode and 5.82 ns in
 low-noise mode at the fast corner), and integrated from 1 kHz up. Of the
 totals above, the part below the conversion rate is 27 uV in fast mode and
 22 uV in low-noise mode.
+
+The rows with the trim at 8'h7F and 8'hFF run at the corner that was
+worst for each with the trim at both extremes in a run that covered all
+three (ff, and ss for the decision time), and the trip shifts run with an
+input offset planted that the trim cancels, as a calibrated comparator
+has (design notes, section 7.7). The trim's figures are given in section
+4.3.
 
 The model's DNL is found from the transition levels that its own weights
 give, over 200 instances whose units are drawn from the kit's cap_cmim
@@ -292,16 +369,15 @@ calibration.
 5.2 Runs
 --------
 
-Every value in sections 5 and 6 comes from one run of ``.ci/run`` on a
-clean clone of revision 74801d0, whose circuits, benches and
-configurations this revision holds unchanged. It runs
-``signoff run`` on each configuration in signoff/: the converter
-(nyala_sar) and each drawn cell. Its wall time is recorded in the README.
-The offset sigma is taken over 30 seeded mismatch samples at each corner.
-The plots in this datasheet were drawn by ``make plots`` from the output
-of the run of revision 55dfb7b, whose conversion errors differ from this
-run's by at most 0.0012 LSB. The block notes list the development runs behind each design
-choice.
+Every value in sections 4.3, 5 and 6 comes from one run of ``.ci/run``
+on a clean clone of revision 2329b04, whose circuits, benches and
+configurations this revision holds unchanged. It runs ``signoff run`` on
+each configuration in signoff/: the converter (nyala_sar) and each drawn
+cell. Its wall time is recorded in the README. The offset sigma is taken
+over 30 seeded mismatch samples at each corner. The plots in this
+datasheet were drawn by ``make plots`` from the output of the same run.
+The block notes and design notes list the development runs behind each
+design choice.
 
 5.3 Input range
 ---------------
@@ -317,7 +393,7 @@ Corner     Range       Gain error  Sampling gain
 =========  ==========  ==========  =============
 typical    1.5540 V    -2.88%      0.99873
 slow       1.5569 V    -2.69%      0.99906
-fast       1.5505 V    -3.10%      0.99830
+fast       1.5504 V    -3.10%      0.99829
 =========  ==========  ==========  =============
 
 6 Power
@@ -335,9 +411,9 @@ run of the commit that this datasheet describes.
 ======================  =======  ===================================================
 Part                    Current  Source
 ======================  =======  ===================================================
-Analog macro, vdd       20.8 uA  extracted, convert_fast
-Logic, vdd              37.9 uA  logic, routed netlist with simulated activity
-Total                   58.7 uA
+Analog macro, vdd       24.3 uA  extracted, convert_fast
+Logic, vdd              37.7 uA  logic, routed netlist with simulated activity
+Total                   62.0 uA
 ======================  =======  ===================================================
 
 The register tables decide the logic's figure. The kit's tables for its
@@ -347,7 +423,7 @@ of that register on the kit's own transistor netlist at 1.2 V and 27 C,
 clocked at 32 MHz with D held, gives the clock energy per cycle compared
 below, and the flow counts the copy of the tables without the default
 group only when the run supports it (within 25%). The row's figure is the
-copy's, and the stock tables give 49.6 uA.
+copy's, and the stock tables give 49.4 uA.
 
 ==========================  ========  ==============  ==============
 Register clock energy       ngspice   stock tables    copy
@@ -359,12 +435,13 @@ D held high                 19.4 fJ   63.1 fJ         31.8 fJ
 In low-noise mode at 8 MHz the logic draws 9.4 uA (12.3 uA by the stock
 tables), from a simulation of 10 low-noise conversions.
 
-The energy per conversion in fast mode is 36.6 pJ: 25.0 uW from the
-analog macro, 45.5 uW from the logic and 2.64 uW drawn from vrefp (the
+The energy per conversion in fast mode is 38.5 pJ: 29.1 uW from the
+analog macro, 45.2 uW from the logic and 2.65 uW drawn from vrefp (the
 charge that vrefn takes back is not credited), at 2 MS/s. With the
-model's fast-mode ENOB of 9.66 bit at typical (model_spectrum, -0.5 dBFS
-sine), the Walden figure of merit P / (2^ENOB fs) is 45 fJ per conversion
-step.
+model's fast-mode ENOB of 9.72 bit at typical (model_spectrum, -0.5 dBFS
+sine), the Walden figure of merit P / (2^ENOB fs) is 46 fJ per conversion
+step. The trim draws no static current: its gates hold their levels
+between calibrations.
 
 The references must deliver the mean currents below in fast mode (2 MS/s),
 averaged over the eight conversions of the conversion row at the typical
@@ -378,7 +455,7 @@ Reference  Mean current  Charge per conversion
 =========  ============  =====================
 vrefp      2.64 uA       1.32 pC
 vrefn      -2.52 uA      -1.26 pC
-vcm        0.07 uA       0.035 pC
+vcm        -0.07 uA      -0.035 pC
 =========  ============  =====================
 
 A positive current flows out of the reference into the macro.
@@ -480,9 +557,11 @@ sar_bootstrap   759 um2      switch and park switch on one substrate-tie rail,
                              one short track away from vin and top
 sar_comp_latch  200 um2      one row of PMOS over NMOS columns, eval and evalb on
                              adjacent tracks of equal length
-sar_comparator  733 um2      input pair as one diffusion of ten fingers with end
+sar_comparator  1,422 um2    input pair as one diffusion of ten fingers with end
                              dummies and a guard ring, cascodes, capacitors and
-                             second stage mirrored about the cell's axis
+                             second stage mirrored about the cell's axis; the
+                             trim's unit banks, their line inverters and select
+                             gates below, bank p and bank n mirror images
 sar_cdac        17,197 um2   511 units and the vcm dummy in a common-centroid
                              floorplan with a ring of dummy units, the top plate
                              on TopMetal1, shielded bottom-plate lines, one
@@ -518,18 +597,21 @@ The following items are open.
 - The model leaves out DAC settling, kickback and the voltage dependence of
   the top-plate parasitic, and its linearity takes capacitor mismatch
   alone.
-- The input range meets its 1.55 V with 0.5 mV to spare at the fast
+- The input range meets its 1.55 V with 0.4 mV to spare at the fast
   corner.
+- The trim meets its range and step rows with little to spare (12.50 mV
+  against 12 mV in low-noise mode at slow, 0.367 mV against 0.4 mV in
+  fast mode at fast). Seven magnitude bits leave no room for both.
+- The trip shift after the MSB step at slow read 0.032, 0.042 and 0.050
+  LSB in three clean-clone runs of the same circuit, against 0.05 LSB
+  and up from 0.025 LSB before the trim (design notes, section 7.8).
+- The comparator is extracted with its parallel fingers merged by the
+  project's own step (design notes, section 7.1); signoff matches that
+  netlist against the schematic.
 - The input range misses its 1.55 V at two corner crossings with the
   passives at bcs (1.5496 V at ff, 1.08 V, 85 C and 1.5498 V at ss,
   1.08 V, -20 C), where the full conversion was not run.
 - The logic block has no metal fill, and its KLayout DRC is not run in CI.
-- The offset calibration is built in the logic and the model, but the
-  comparator's trim is not in the macro: the drawn trim's 254 unit
-  capacitors each extract as a device of their own, which slows every
-  bench that simulates the comparator about ninefold. The trim rows, the
-  model's calibration residual and the two transistor searches wait for
-  it (signoff/pending).
 
 10 Documents
 ============

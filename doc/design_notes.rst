@@ -426,6 +426,30 @@ The clean-clone CI run of revision 3135716, which holds these changes,
 took 1450 s: 1298 s for the rows and 109 s for the planted faults, with
 every printed figure equal to that of the 1843-s run.
 
+5.2 CI over 30 minutes with the calibration
+-------------------------------------------
+
+The clean-clone CI runs with the calibration took 3797 s (revision
+673e1b5, with other simulations on the same cores for part of it) and
+3261 s (revision 2329b04) on 8 cores. The sign-off keeps every core
+busy, so its time follows the work: summed over the run folders of the run of
+012aa9f, the simulations took 21,440 s, of which the converter's
+existing benches took about 15,000 s (model_agreement 3587 s,
+convert_fast 3135 s, the offset samples 2218 s, comparator_context
+2149 s) and the calibration's about 6,900 s (calibration 2110 s on up to
+four cores at once, calibration_search 1514 s, the trimmed context 1555
+s, and the rows with the trim at its extremes). The existing benches
+alone fill most of 30 minutes.
+
+Four changes cut the calibration's share without touching a tolerance:
+the offset deck starts its evaluation 2 ns in, from the reset operating
+point (section 7.5); each trim bisection is narrowed about its expected
+trip, so it takes about a quarter fewer transients; the rows with the
+trim at both extremes run at the corner that was worst for each in a run
+of all three; and the trimmed context runs at ff alone. The calibration
+bench then took 22 core-minutes at ff against 38 before (development
+runs). The target of 30 minutes is not met.
+
 6 Drawn leaves
 ==============
 
@@ -593,3 +617,21 @@ comparator_context_trimmed, which finds the trip at the code by bisection
 and plants it in series with inp, so the trim cancels it. A development
 run at ff then gave 0.022 LSB after the MSB step and 0.017 LSB with every
 group switched.
+
+7.8 Trip shift after the MSB step, close to its row
+---------------------------------------------------
+
+With the trim drawn, the trip shift after the MSB step at slow read
+0.0416 LSB (clean-clone run of revision 673e1b5) against 0.025 LSB before
+the trim (revision 74801d0) and a row of 0.05 LSB. The trim and its
+wiring add about 42 fF to each integration node in place of the 30 fF of
+Cint, so the window is longer and the tail's kick on the top plates lasts
+longer into it. When the trimmed context bench first added its planted
+offset as a 0 V source in the shared deck, the row read 0.0502 LSB (the
+run of revision 012aa9f), and with the deck as in 673e1b5 again it read
+0.0324 LSB (the run of revision 2329b04). The circuit was the same in all
+three, and the other transistor figures moved too, by a few microvolts,
+so the extracted netlists or the runs' numerics differ from run to run;
+the cause was not isolated. The row stands met in the quoted run, with
+a spread of about 0.018 LSB between runs as its only margin, and the
+datasheet lists it among the open items.

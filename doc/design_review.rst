@@ -306,9 +306,9 @@ clean clone and read as netlists, extracted netlist and bench records, and
 the plan for drawing the other leaves, the offset calibration and the
 logic's power was read by a reviewer who had no part in it. L13 and L14
 were run on the schematic with the comparator extracted. L15 and S2 to S5
-are built in the logic, its flow and the model. S1 and the rows of S3 and
-S5 that need the comparator's trim wait for the trim in the macro, which
-signoff/pending lists.
+are built in the logic, its flow and the model, and S1 in the comparator,
+drawn with its trim. Every row named below ran in the clean-clone run
+that the datasheet quotes.
 
 .. list-table::
    :header-rows: 1
@@ -348,10 +348,13 @@ signoff/pending lists.
      - The noise ratio of 0.73 to 0.76 followed the ratio of the
        integration capacitances, with little margin on the 0.8 row.
      - minor
-     - No change to the capacitors. With the delayed release the fast
-       mode integrates from full current, and the ratio is now 0.52 to
-       0.58 (design notes, section 3.6).
-     - comparator_noise at every corner (own row noise_ratio, at most 0.8)
+     - With the delayed release the fast mode integrates from full
+       current (design notes, section 3.6). With the trim the integration
+       capacitors Cint were removed, Clow set to 3.6 um and the fast
+       tail to 0.7 um, for a ratio near 0.6 with the low-noise decision
+       inside its half period.
+     - comparator_noise at every corner (own rows noise_ratio, at most
+       0.8, and window_ratio), and with the trim at both extremes
    * - S6
      - A per-group rule of 0.1 unit of top-plate coupling per 128 units
        allows 0.2 LSB of DNL at the MSB carry and rejects harmless
@@ -378,11 +381,15 @@ signoff/pending lists.
      - One trim element's step spreads about three times over mode and
        corner, and the smallest cap_cmim gives 2.8 to 5.3 mV a step.
      - serious
-     - A sign-magnitude trim of two banks of NMOS gate capacitors on the
-       integration nodes, binary by unit count, each bank's units driven
-       by a gate, so every node is driven in both modes. Drawn and run,
-       but not yet in the macro (signoff/pending, comparator_trim).
-     - trim-weight bisection in each mode at every corner (pending)
+     - A sign-magnitude trim of two banks of NMOS gate capacitors
+       (0.15/0.23 um units) on the integration nodes, binary by unit
+       count, each bit line driven by an inverter of 2^k minimum devices,
+       so every node is driven in both modes and every line settles
+       alike (design notes, sections 7.2 and 7.3). The comparator's rows
+       are run again with the trim at 8'h7F and 8'hFF.
+     - calibration at every corner (own rows trim_range, trim_step_max
+       and trim_step_min in each mode); the trim-extreme rows of noise,
+       decision time, switched plates and both trip shifts
    * - S2
      - Two 8-bit codes and the calibration state take the logic past its
        register and die budgets.
@@ -400,7 +407,9 @@ signoff/pending lists.
        choice between the found magnitude and the next, from the ones
        counted over 9 decisions at each.
      - logic_bench (codes against the search's model and against the
-       weights and offsets); model calibration rows (pending)
+       weights and offsets); calibration at every corner (own rows
+       calibration_residual, 10,000 seeded searches per mode, at most
+       0.5 LSB); calibration_search (own rows, at most 0.5 LSB)
    * - S4
      - A transistor search at every corner and sample takes CI past 30
        minutes.
@@ -414,5 +423,6 @@ signoff/pending lists.
      - serious
      - sar_ctrl waits 36 cycles parked, with every group at vcm, before
        each mode's search.
-     - logic_bench (at least 32 parked cycles before each search); the
-       transistor search at slow after a full-scale conversion (pending)
+     - logic_bench (at least 32 parked cycles before each search);
+       calibration_search at slow right after a full-scale conversion
+       (own row calibration_search_fast and _low_noise)

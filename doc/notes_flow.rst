@@ -344,9 +344,12 @@ and any figure that is missing or garbled, stops the bench.
 
 The figures of the last two development runs with the settings of
 section 1.1 are listed below. Both ran by hand with the extracted cells
-of the CI sign-off run recorded in the README. ``signoff sim
+of the CI sign-off run of revision 74801d0. ``signoff sim
 signoff/nyala_sar.toml logic_flow`` on the 55-register logic, with the
 cells extracted in the working copy, gave the same figures in 4.4 min.
+Since then the trim outputs drive the comparator's trim gates, and the
+clean-clone run of revision 2329b04, with those loads, gave 37.7 uA (49.4 uA
+on the kit's tables), 0.612 ns of setup and 0.120 ns of hold slack.
 
 .. list-table::
    :header-rows: 1

@@ -12,11 +12,9 @@ measures the trip shifts on the arrays as it does untrimmed. Without
 the planted offset the trip would sit tens of millivolts from the two
 residues from which the deck interpolates it.
 
-The source is added to a copy of the deck in the run folder. The deck
-itself keeps its comparator on the top plates: a 0 V source there moved
-its residue shift at slow from 0.0416 to 0.0502 LSB (the clean-clone
-runs of revisions 673e1b5 and 012aa9f), which is the spread of its
-numerics, not of the circuit.
+The source is added to a copy of the deck in the run folder, so the
+deck that the untrimmed rows run keeps its comparator on the top plates
+(design notes, section 7.8).
 """
 
 import os

@@ -36,7 +36,7 @@ its integration nodes) takes the code of the mode in use.
 ## Results
 
 The figures below come from the sign-off run made by `.ci/run` on a clean
-clone of revision 74801d0 (`signoff run` on each configuration in
+clone of revision 2329b04 (`signoff run` on each configuration in
 signoff/).
 Every analog leaf cell is drawn in Magic: sar_bootstrap, sar_comp_latch, sar_comparator and
 sar_cdac (one DAC side with its drivers, placed twice). Every bench
@@ -53,44 +53,51 @@ parentheses.
 
 | Figure | Specification | Value | Corner | Source |
 |---|---|---|---|---|
-| conversion error after end-point correction, fast mode | at most 1 LSB | 0.108 LSB | typical | extracted |
-| conversion error after end-point correction, fast mode | at most 1 LSB | 0.598 LSB (0.108 typical, 0.426 slow) | fast | extracted |
-| supply current, fast mode, references excluded | at most 300 uA | 20.8 uA analog macro, 37.9 uA logic, 58.7 uA in all | typical | extracted; logic from the routed netlist's simulated activity |
-| comparator noise, low-noise mode (estimate from .noise, total from 1 kHz) | at most 250 uV rms | 179 uV (159 typical, 145 slow) | fast | extracted |
-| comparator noise, fast mode (estimate from .noise, total from 1 kHz) | at most 450 uV rms | 310 uV (288 typical, 276 slow) | fast | extracted |
-| comparator offset sigma, 30 samples | at most 5 mV | 2.79 mV (2.33 typical, 2.20 slow) | fast | extracted |
-| decision time at 1 mV, fast mode | at most 6 ns | 4.48 ns | slow | extracted |
+| conversion error after end-point correction, fast mode | at most 1 LSB | 0.109 LSB | typical | extracted |
+| conversion error after end-point correction, fast mode | at most 1 LSB | 0.426 LSB (0.109 typical, 0.405 fast) | slow | extracted |
+| supply current, fast mode, references excluded | at most 300 uA | 24.3 uA analog macro, 37.7 uA logic, 62.0 uA in all | typical | extracted; logic from the routed netlist's simulated activity |
+| comparator noise, low-noise mode (estimate from .noise, total from 1 kHz) | at most 250 uV rms | 154 uV (139 typical, 129 slow) | fast | extracted |
+| comparator noise, fast mode (estimate from .noise, total from 1 kHz) | at most 450 uV rms | 263 uV (245 typical, 238 slow) | fast | extracted |
+| comparator offset sigma, untrimmed, 30 samples | at most 5 mV | 2.04 mV (1.78 typical, 1.71 slow) | fast | extracted |
+| decision time at 1 mV, fast mode | at most 6 ns | 4.87 ns | slow | extracted |
 | DNL, worst of 200 capacitor-mismatch instances | within 0.5 LSB | 0.282 LSB | none | model of the extracted array |
 | model codes against transistor codes, eight inputs | within 1 LSB | 1 LSB at slow and fast, 0 at typical | all | model and extracted |
-| ENOB, low-noise mode, -0.5 dBFS sine (stretch) | at least 9.3 bit | 9.81 bit (9.83 typical, 9.85 slow) | fast | model |
+| ENOB, low-noise mode, -0.5 dBFS sine (stretch) | at least 9.3 bit | 9.83 bit (9.85 typical, 9.86 slow) | fast | model |
 | logic bench failures | 0 | 0 | none | logic |
 | unknown outputs after reset | 0 | 0 | none | logic |
 | route violations of sar_ctrl | 0 | 0 | none | logic |
-| setup and hold slack, slow and fast, 5% derate | at least 0 | 0.587 ns setup (slow), 0.115 ns hold (fast) | | logic |
+| setup and hold slack, slow and fast, 5% derate | at least 0 | 0.612 ns setup (slow), 0.120 ns hold (fast) | | logic |
 
 The project adds rows of its own for failures that no row of the
 specification reaches.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| conversion error through a fast, low-noise, fast mode change | at most 1 LSB | 0.022 LSB | typical | extracted |
+| conversion error through a fast, low-noise, fast mode change | at most 1 LSB | 0.020 LSB | typical | extracted |
 | DAC error 13 ns after the 256-unit step | at most 0.1 LSB | 0.049 LSB | slow | extracted |
 | sampling switch gate-source voltage | at most 1.65 V | 1.335 V | fast | extracted |
 | sampling switch gate-drain voltage, back to back, after reset and after idle | at most 1.65 V | 1.482 V | fast | extracted |
-| low-noise over fast-mode comparator noise | at most 0.8 | 0.577 (0.553 typical, 0.523 slow) | fast | extracted |
-| low-noise over fast-mode integration window | at least 5 | 5.79 (6.00 typical, 6.19 slow) | fast | extracted |
-| comparator trip shift on the arrays after the MSB step | at most 0.05 LSB | 0.025 LSB (0.007 typical, 0.022 fast) | slow | extracted |
-| comparator trip shift on the arrays with every group switched | at most 0.05 LSB | 0.022 LSB (0.015 typical, 0.017 fast) | slow | extracted |
-| input range, differential | at least 1.55 V | 1.5505 V (1.5540 typical, 1.5569 slow) | fast | extracted |
-| lowest voltage on a switched-capacitor plate | at least -0.1 V | -0.031 V (-0.027 typical, -0.022 slow) | fast | extracted |
+| low-noise over fast-mode comparator noise | at most 0.8 | 0.586 (0.568 typical, 0.542 slow) | fast | extracted |
+| low-noise over fast-mode integration window | at least 5 | 5.38 (5.45 typical, 5.52 slow) | fast | extracted |
+| comparator trip shift on the arrays after the MSB step | at most 0.05 LSB | 0.032 LSB (0.005 typical, 0.004 fast) | slow | extracted |
+| comparator trip shift on the arrays with every group switched | at most 0.05 LSB | 0.015 LSB (0.011 typical, 0.014 fast) | slow | extracted |
+| input range, differential | at least 1.55 V | 1.5504 V (1.5540 typical, 1.5569 slow) | fast | extracted |
+| lowest voltage on a switched-capacitor plate | at least -0.1 V | -0.024 V (-0.022 typical, -0.018 slow) | fast | extracted |
 | wrong or unresolved decisions through 12 mode changes in 13 conversions | 0 | 0 at every corner | all | extracted |
 | DNL of the extracted array with no mismatch | at most 0.1 LSB | 0.021 LSB | none | model of the extracted array |
 | CDF fit of the model's decisions: width against the noise given | within 5% | 0.4% fast mode, 0.7% low-noise mode | all | model |
 | CDF fit of the model's decisions: V50 against the offset given | within 5% of the width | 0.03% fast mode, 0.2% low-noise mode | all | model |
 | layout of every drawn cell: LU.b and wide-metal spacing, own script | 0 | 0 and 0 | | layout, `make rules` in CI |
-| logic current at 32 MHz, back-to-back fast conversions, simulated activity | at most 45 uA | 37.9 uA (49.6 uA on the stock register tables) | typical | logic |
+| logic current at 32 MHz, back-to-back fast conversions, simulated activity | at most 45 uA | 37.7 uA (49.4 uA on the stock register tables) | typical | logic |
 | die of the routed logic | at most 16,000 um2 | 14,666 um2 | | logic |
 | registers of the routed logic, with both trim codes | at most 60 | 55 | | logic |
+| comparator trim range, each mode, up and down from 8'h80 | at least 12 mV | 12.50 mV, low-noise mode (22.53 fast mode) | slow | extracted |
+| largest step between neighbouring trim codes | at most 0.4 mV | 0.367 mV, fast mode (0.184 low-noise mode) | fast | extracted |
+| smallest step between neighbouring trim codes, so none has the wrong sign | at least 0 | 0.086 mV, low-noise mode (0.151 fast mode) | slow | extracted |
+| largest residual offset of 10,000 seeded calibrations a mode | at most 0.5 LSB | 0.276 LSB fast mode, 0.158 LSB low-noise mode | fast | model, with the trim weights of that corner |
+| residual offset of the real sar_ctrl's calibration on transistors | at most 0.5 LSB | 0.095 LSB fast mode, 0.087 LSB low-noise mode (typical and slow) | | extracted |
+| calibration length | at most 1024 cycles | 252 cycles (19.7 us) | | model |
+| comparator rows with the trim at 8'h7F and 8'hFF: noise, ratios, decision time, plates, trip shifts | as the rows above | all met: 280 and 157 uV, 0.616, 5.25, 5.08 ns, -0.024 V, 0.021 LSB | fast, slow for the decision | extracted |
 
 Each drawn cell also has a configuration of its own, which holds the kit's
 DRC, LVS and one row on that cell alone, extracted. Each ended SIGNOFF PASS.
@@ -99,7 +106,7 @@ DRC, LVS and one row on that cell alone, extracted. Each ended SIGNOFF PASS.
 |---|---|---|---|---|
 | sar_bootstrap | 759 um2 | gate-drain voltage of the switch, at most 1.65 V | 1.487 V | fast |
 | sar_comp_latch | 200 um2 | clock gate and latch share of the decision, at most 1.0 ns | 0.855 ns | slow |
-| sar_comparator | 733 um2 | decision time at 1 mV, at most 6 ns | 4.40 ns | slow |
+| sar_comparator | 1,422 um2 | decision time at 1 mV, at most 6 ns | 4.79 ns | slow |
 | sar_cdac | 17,197 um2 | DAC error 13 ns after the 256-unit step, at most 0.1 LSB | 0.049 LSB | slow |
 
 The input range is the DAC's full span on the top plates, 1024 LSB of the
@@ -127,7 +134,7 @@ The analog macro's current excludes the logic, which runs in d_cosim, whose
 bridges draw nothing from vdd. The logic's current comes from OpenSTA's
 power report of the routed sar_ctrl at 32 MHz with the switching activity
 of a gate-level simulation of back-to-back conversions, on the register
-tables that an ngspice run of the kit's register supports (49.6 uA on the
+tables that an ngspice run of the kit's register supports (49.4 uA on the
 stock tables). The datasheet
 (doc/datasheet.rst) gives the reference currents, the model's spectra and
 the plots.
@@ -156,7 +163,9 @@ whole sign-off, one configuration after the other:
 
 The tests of the project's own code (end-point fit, CDF fit, noise
 integration, layout rules, the model and its block runs, spectra, the
-logic benches' runner and the flow's report reader) run with:
+trim weights, the calibration search's reader, the merged extraction,
+the logic benches' runner and the flow's loads and report reader) run
+with:
 
     make test
 
@@ -171,13 +180,13 @@ installing make if it is missing. It fails unless each verdict is SIGNOFF
 PASS or SIGNOFF OPEN and both targets pass. The last run ended with
 nyala_sar SIGNOFF OPEN, open only on the two layout-rule rows that the tool
 cannot judge, and sar_bootstrap, sar_cdac, sar_comp_latch and
-sar_comparator SIGNOFF PASS. It ran in a clean clone of revision 74801d0
-with an empty HOME, and the tables quote it. It took 2270 s (38 minutes)
-on 8 cores, but two or three other simulations of a design study ran on
-the same cores throughout, so that time is no measure of CI alone: the
-circuits and benches of the converter were unchanged since the run of
-e1c44f6, which took 1696 s (28 minutes) alone, and the logic's flow now
-takes about 4 minutes of one bench.
+sar_comparator SIGNOFF PASS. It ran in a clean clone of revision 2329b04
+with an empty HOME, and the tables quote it. It took 3261 s (54
+minutes), over the 30 minutes that CI may take: the offset calibration
+added the trim weights by bisection at every corner (36 bisections a
+corner), the two transistor searches (about 10 minutes of one core each)
+and the comparator's rows with the trim at both extremes, about 6,900 s
+of simulation in a run of 21,440 s in all (design notes, section 5.2).
 
 ## Tree
 
