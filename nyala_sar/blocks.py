@@ -21,6 +21,7 @@ OFFSET_MODES = {
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S*)\s*$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S*)\s*$")
 SIDE   = re.compile(r"^side\s+(\S+)" + r"\s+(\S+)" * 5 + r"\s*$")
 
 
@@ -53,6 +54,26 @@ def read_offset(text):
     if len(found) != 1:
         raise BlockError(f"expected one offset_mv line, found {len(found)}")
     return found[0]
+
+
+def read_figures(text, names, log="the log"):
+    """{name: value} for each name, which must be printed exactly once."""
+    found = {}
+    for line in text.split("\n"):
+        word = line.split("=")[0].strip()
+        if word not in names:
+            continue
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise BlockError(f"unreadable line: {line.strip()!r}")
+        if word in found:
+            raise BlockError(f"{word} is printed twice")
+        found[word] = _number(match[2], word)
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BlockError(f"no line for {', '.join(missing)} in {log}")
+    return found
 
 
 def read_sides(text):

@@ -126,7 +126,7 @@ def main():
     trips = {mode: trim.measure(os.path.join(folder, "trim"), mode) for mode in model.TRIM_MODES}
     weights = {mode: trim.mode_weights(trips[mode]) for mode in model.TRIM_MODES}
     for mode in model.TRIM_MODES:
-        trim.report(mode, trips[mode])
+        trim.report(mode, trips[mode], weights[mode])
 
     array = model.read_array(netlist)
     units = model.draw_units(array, 0.0, np.random.default_rng(0))

@@ -10,12 +10,11 @@ that code's mode, and the residual is its distance from the planted
 offset in LSB.
 """
 
-import math
 import os
-import re
 from pathlib import Path
 
 from nyala_sar import blocks, model, trim
+from nyala_sar.blocks import read_figures
 from nyala_sar.spice_run import run_deck
 
 # Planted offsets per corner (V), one of each sign
@@ -30,33 +29,10 @@ MODES = {
 }
 TIMES = ("cal_busy_rise_ns", "cal_busy_fall_ns", "lownoise_reg_rise_ns", "plate_difference_uv")
 
-LINE   = re.compile(r"^(\w+)\s*=\s*(\S*)\s*$")
-NUMBER = re.compile(blocks.NUMBER)
-
 
 # ------------------------------------------------------------------------
 # Log reader
 # ------------------------------------------------------------------------
-
-def read_figures(text, names):
-    """{name: value} for each name, which must be printed exactly once."""
-    found = {}
-    for line in text.split("\n"):
-        word = line.split("=")[0].strip()
-        if word not in names:
-            continue
-        match = LINE.match(line.strip())
-        if not match or not NUMBER.fullmatch(match[2]) or not math.isfinite(float(match[2])):
-            raise blocks.BlockError(f"unreadable line: {line.strip()!r}")
-        if word in found:
-            raise blocks.BlockError(f"{word} is printed twice")
-        found[word] = float(match[2])
-
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise blocks.BlockError(f"no line for {', '.join(missing)} in the calibration log")
-    return found
-
 
 def trim_code(value, name):
     if value != int(value) or not 0 <= value <= 255:
@@ -78,7 +54,7 @@ def main():
 
     text = run_deck(blocks.BENCHES / "calibration_search.sp", Path(folder) / "calibration_search",
                     {"planted_offset": repr(planted)})
-    figures = read_figures(text, list(MODES.values()) + list(TIMES))
+    figures = read_figures(text, list(MODES.values()) + list(TIMES), "the calibration log")
     codes = {mode: trim_code(figures[name], name) for mode, name in MODES.items()}
 
     print(f"planted_offset_mv = {planted * 1e3:.3f}")

@@ -30,25 +30,11 @@ COMPARATOR = "xcomparator top_p top_n "
 PLANTED    = (".param planted_offset = 0\n"
               "vplanted    inp_planted top_p {planted_offset}\n"
               "xcomparator inp_planted top_n ")
-LINE    = re.compile(r"^(residue_lsb|extreme_lsb)\s*=\s*(\S+)\s*$")
 
 
 def read_shifts(text):
     """{figure: LSB} from the context deck's log, each printed once."""
-    found = {}
-    for line in text.split("\n"):
-        if not line.startswith(FIGURES):
-            continue
-        match = LINE.match(line.strip())
-        if not match or not re.fullmatch(blocks.NUMBER, match[2]):
-            raise blocks.BlockError(f"unreadable line: {line.strip()!r}")
-        if match[1] in found:
-            raise blocks.BlockError(f"{match[1]} is printed twice")
-        found[match[1]] = float(match[2])
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise blocks.BlockError(f"no line for {', '.join(missing)} in the context log")
-    return found
+    return blocks.read_figures(text, FIGURES, "the context log")
 
 
 def planted_deck(text):

@@ -157,9 +157,8 @@ def ordered_codes():
 # Trim figures
 # ------------------------------------------------------------------------
 
-def report(mode, trips):
+def report(mode, trips, mode_weight):
     """Print one mode's trips, weights and the trim rows' figures."""
-    mode_weight = mode_weights(trips)
     levels = [shift(mode_weight, code) for code in ordered_codes()]
     steps = [high - low for low, high in zip(levels, levels[1:])]
 
