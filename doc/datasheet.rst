@@ -16,10 +16,11 @@ mode, with 16 clock cycles per conversion. The input is sampled on the top
 plates of a binary capacitor DAC with Vcm-based switching by two
 bootstrapped NMOS switches. A double-tail dynamic comparator switches its
 integration capacitance and tail current with the mode, so that low-noise
-mode integrates about six times longer and its noise falls to 0.52 to 0.58
-of the fast mode's. The conversion control, sar_ctrl, is synthesisable
-SystemVerilog and is placed and routed on the PDK's standard cells. Every
-analog leaf cell is drawn in Magic and signed off on its extracted netlist.
+mode integrates about five and a half times longer and its noise falls to
+0.54 to 0.59 of the fast mode's. The conversion control, sar_ctrl, is
+synthesisable SystemVerilog and is placed and routed on the PDK's standard
+cells. Every analog leaf cell is drawn in Magic and signed off on its
+extracted netlist.
 
 2 Pins
 ======
@@ -30,7 +31,8 @@ vdd-level CMOS.
 ==============  =========  ====================================================
 Pin             Direction  Description
 ==============  =========  ====================================================
-vinp, vinn      in         input, common mode 0.6 V, each side 0.2 to 1.0 V
+vinp, vinn      in         input, common mode 0.6 V, each side 0.2 to 1.0 V,
+                           from a source of 500 ohm per side (section 4)
 vrefp           reference  1.0 V
 vrefn           reference  0.2 V
 vcm             reference  0.6 V
@@ -86,6 +88,16 @@ Cycle      Action
 14         the last decision is registered, the plates keep their state
 15         data is loaded and valid is high
 =========  ==================================================================
+
+Every conversion figure in this datasheet holds for an input source of
+500 ohm per side, which every conversion bench uses. Between back-to-back
+conversions park stays low and cycle 15 returns every group to vcm, so
+each track starts with the top plates near the previous conversion's
+sample. The source must therefore settle 3.2 pF per side, with the
+sampling switch (section 7.1) and its wiring, from the previous input to
+the new one within the four track cycles, 125 ns at 32 MHz and 500 ns at
+8 MHz. A track after idle or a calibration starts from vcm, where park
+has held the top plates.
 
 With start held high, cycle 0 of the next conversion follows cycle 15, so
 valid recurs every 16 cycles. A start pulse from idle gives valid 15

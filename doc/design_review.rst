@@ -426,3 +426,10 @@ that the datasheet quotes.
      - logic_bench (at least 32 parked cycles before each search);
        calibration_search at slow right after a full-scale conversion
        (own row calibration_search_fast and _low_noise)
+   * - S7
+     - No input source was named, yet each track starts from the previous
+       sample.
+     - minor
+     - The datasheet states the benches' 500 ohm per side and the 3.2 pF
+       per side to settle in four track cycles.
+     - convert_fast, convert_low_noise

@@ -26,15 +26,15 @@ during reset and release them as the integration nodes fall, so outp rises
 when inp is above inn.
 
 The low-noise mode raises the integration capacitance and lowers the tail
-current. Each integration node carries a fixed cap_cmim and a second
-cap_cmim whose bottom plate is tied to vss by an NMOS switch driven by
-lownoise. The switch sits at the bottom plate, so it has its full gate drive
-at every level of di. In fast mode two series PMOS (Mequal, gated by
-lownoise and eval) short the switched capacitor in reset, so its bottom
-plate starts each evaluation at di and follows it down inside the rails
-instead of floating below vss. The tail is split into a long, weak device clocked by
-eval in both modes and a stronger device clocked by eval_fast, which a NOR
-of evalb and lownoise generates inside the cell.
+current. Each integration node carries a cap_cmim (Clow) whose bottom plate
+is tied to vss by an NMOS switch driven by lownoise. The switch sits at the
+bottom plate, so it has its full gate drive at every level of di. In fast
+mode two series PMOS (Mequal, gated by lownoise and eval) short the
+switched capacitor in reset, so its bottom plate starts each evaluation at
+di and follows it down inside the rails instead of floating below vss. The
+tail is split into a long, weak device clocked by eval in both modes and a
+stronger device clocked by eval_fast, which a NOR of evalb and lownoise
+generates inside the cell.
 
 sar_comp_latch makes eval as the NOR of clk and the inverted comp_en, and
 buffers it into eval and evalb. A NOR latch holds the decision. outp sets it,
@@ -42,10 +42,18 @@ outn clears it, and both outputs low in reset hold it. decision is driven by
 an inverter. sar_comp_latch is drawn too (layout/sar_comp_latch.tcl), and
 every bench simulates its extracted netlist.
 
+The offset trim, sar_comp_trim, hangs a bank of NMOS gate capacitors on
+each integration node under a sign-magnitude code. Its bit lines change
+only with the code, so its units are part of the integration capacitance
+in both modes. The datasheet gives its code and weights (Nyala-SAR
+datasheet, section 4.3).
+
 Both cells are xschem schematics drawn with wires, with the reason for
-each size beside its device, and are their own sources. sar_comparator is
-drawn in Magic by layout/sar_comparator.tcl (section 5), and every bench
-simulates its extracted netlist.
+each size beside its device, and are their own sources. The trim's
+schematic is regular and is typed out by xschem/make_comp_trim.py.
+sar_comparator is drawn in Magic by layout/sar_comparator.tcl (section 5),
+and every bench simulates its extracted netlist with the parallel fingers
+merged (design notes, section 7.1).
 
 2 Device sizes
 ==============
@@ -53,88 +61,92 @@ simulates its extracted netlist.
 The main devices of sar_comparator are listed below. Every MOS has its
 junction areas and perimeters from a 0.34 um drain extension.
 
-=====================  ========  ========  ==========================================
-Device                 W (um)    L (um)    Reason
-=====================  ========  ========  ==========================================
-Min_p, Min_n           8         1.0       W L = 8 um2 for offset, wide for gm/Id
-Mtail_low              0.5       2.0       low-noise current, T_int near 4.5 ns
-Mtail_fast             0.5       0.5       added fast-mode current, T_int near 1.2 ns
-Min_p, Min_n cascodes  4         0.13      Mcas: hold the pair's drains as di falls
-Mpre_p, Mpre_n         2         0.13      hold di within 40 mV of vdd until release
-Mrelease_slow_p        0.15      3         release delay, about 1.9 ns at ss
-Mreset_p, Mreset_n     2         0.4       second-stage input, di trip near 0.45 V
-Mtail_latch            2         0.13      decision in 2.1 ns at the slow corner
-Mlatch (N / P)         1 / 2     0.26      latch pair, W and L doubled for offset
-Mlow_p, Mlow_n         1         0.13      bottom-plate switch
-Mequal (4 PMOS)        0.5       0.13      shorts Clow in the 15 ns fast reset
-Cint_p, Cint_n         3         3         fixed integration capacitor, 14 fF
-Clow_p, Clow_n         4.4       4.4       low-noise addition, 30 fF
-=====================  ========  ========  ==========================================
+=====================  =========  ========  ==========================================
+Device                 W (um)     L (um)    Reason
+=====================  =========  ========  ==========================================
+Min_p, Min_n           8          1.0       W L = 8 um2 for offset, wide for gm/Id
+Mtail_low              0.5        2.0       long, sets the low-noise current
+Mtail_fast             0.7        0.5       adds the fast-mode current, widened for
+                                            the trim's load on di
+Mcas_p, Mcas_n         4          0.13      hold the pair's drains as di falls
+Mpre_p, Mpre_n         2          0.13      hold di within 40 mV of vdd until release
+Mrelease_slow_p        0.15       3         release delay, about 1.9 ns at ss
+Mreset_p, Mreset_n     2          0.4       second-stage input, di trip near 0.45 V
+Mtail_latch            2          0.13      decision in 2.1 ns at the slow corner
+Mlatch (N / P)         1 / 2      0.26      latch pair, W and L doubled for offset
+Mlow_p, Mlow_n         1          0.13      bottom-plate switch, full Vgs at any di
+Mequal (4 PMOS)        0.5        0.13      shorts Clow in the 15 ns fast reset
+Clow_p, Clow_n         3.6        3.6       low-noise addition, noise ratio near 0.6
+Munit (trim)           0.15       0.23      trim unit, 2^k in bit k, about 0.3 mV at
+                                            tt in fast mode
+Mline (trim, N and P)  0.3 x 2^k  0.13      line inverter of bit k, so every line
+                                            settles its kick alike
+Trim select gates      0.3        0.13      NORs and code inverters at minimum, as
+                                            the lines are static in a conversion
+=====================  =========  ========  ==========================================
 
-The cell carries no wire loads of its own. Its wiring comes from the
-extraction of its layout (9.57 fF on di_p and 9.58 fF on di_n).
+The cell carries no wire loads of its own, and its wiring comes from the
+extraction of its layout.
 
 3 Integration capacitance
 =========================
 
-C_int was read on the schematic of the first circuit, with 2 fF of wire
-load on each integration node and before Mequal was added, from an AC probe
-on di_p in the evaluation state, with di_n held at the same level, so it contains the junctions, the overlap
-capacitance and the gate of the second-stage device. The table gives C_int
-per side at two levels of di.
-
-=========  ===========  ==================  ==================
-Corner     Mode         di = 1.0 V (fF)     di = 0.7 V (fF)
-=========  ===========  ==================  ==================
-typical    fast         36.1                42.6
-typical    low-noise    64.9                71.4
-slow       fast         37.2                39.5
-slow       low-noise    68.8                71.1
-fast       fast         35.4                29.1
-fast       low-noise    61.3                55.0
-=========  ===========  ==================  ==================
+Each integration node carries the drains of its cascode, its precharge
+device and one Mequal, the gate of its second-stage device, the gates of
+its trim bank and, in low-noise mode, Clow through Mlow. The trim and its
+wiring add about 42 fF to each node, 23 fF of it to the bank lines
+(Nyala-SAR datasheet, section 7.3). No C_int figure of the drawn circuit
+has been read by an AC probe. Its effect shows in the integration windows
+that comparator_noise measures, 1.08 ns in fast mode and 5.82 ns in
+low-noise mode at the fast corner, whose ratio is the window row of
+section 4.
 
 4 Results
 =========
 
 The benches run the comparator with sar_comp_latch, a 32 MHz clock through
 50 ohm with 0.25 ns edges, and inputs through 500 ohm onto 3.2 pF of cap_cmim
-per side at a common mode of 0.6 V. The figures below come from the CI
-sign-off run of the converter (nyala_sar), with every cell extracted.
+per side at a common mode of 0.6 V, with the trim at 8'h80. The figures
+below come from the sign-off run of the converter (nyala_sar) that the
+datasheet quotes, ``.ci/run`` on a clean clone of revision 2329b04, with
+every cell extracted.
 
 =============================  ==========  ==========  ==========  ========
 Figure                         typical     slow        fast        Limit
 =============================  ==========  ==========  ==========  ========
-decision time at 1 mV (ns)                 4.48                    6
-offset sigma, 30 samples (mV)  2.33        2.20        2.79        5
-noise, low-noise mode (uV)     159         145         179         250
-noise, fast mode (uV)          288         276         310         450
-low-noise over fast noise      0.553       0.523       0.577       0.8
-low-noise over fast window     6.00        6.19        5.79        5
-lowest switched plate (V)      -0.027      -0.022      -0.031      -0.1
+decision time at 1 mV (ns)                 4.87                    6
+offset sigma, 30 samples (mV)  1.78        1.71        2.04        5
+noise, low-noise mode (uV)     139         129         154         250
+noise, fast mode (uV)          245         238         263         450
+low-noise over fast noise      0.568       0.542       0.586       0.8
+low-noise over fast window     5.45        5.52        5.38        5
+lowest switched plate (V)      -0.022      -0.018      -0.024      -0.1
 =============================  ==========  ==========  ==========  ========
+
+The noise figures are estimates from .noise, totals from 1 kHz up
+(Comparator noise estimate, section 1). The same rows with the trim at
+8'h7F and 8'hFF, run at the corner that was worst for each, are given in
+the Nyala-SAR datasheet, section 5.
 
 The decision time is measured from the clk falling edge at 50% to decision
 at vdd/2, with 1 mV beyond the trip point after a decision of the other sign
 (50 mV), and the worse of the two signs is reported. The trip point is found
-first by the same bisection as the offset bench, without mismatch. It was
-2.47 ns before the release delay, which adds about 1.9 ns at the slow
-corner and removes the tail's turn-on from the integration. The comparator's
-own configuration, with the latch as a schematic, gives 4.40 ns.
+first by the same bisection as the offset bench, without mismatch. The
+release delay takes about 1.9 ns of it at the slow corner and keeps the
+tail's turn-on out of the integration. The comparator's own configuration,
+with the latch as a schematic, gives 4.79 ns in the same run.
 
-Each offset sample draws the kit's MOS mismatch with its own fixed seed (1
-to 30). The draw stays the same over the 14 transient runs of one
-bisection, which was checked by repeating a run with equal input and
-reading the same di difference. On the schematic of the first circuit the
-sigmas were 2.51, 2.22 and 2.73 mV.
+Each offset sample draws the kit's MOS mismatch with a fixed seed of its
+own, and the draw stays the same over the 14 transient runs of one
+bisection.
 
 5 Layout
 ========
 
 layout/sar_comparator.tcl draws the cell in Magic with the kit's own
 device generators and hand-placed wires (``make layout``, which writes
-build/layout/sar_comparator.gds). The cell is 733 um2. Its matching is
-listed below.
+build/layout/sar_comparator.gds). The cell is 1,422 um2, with the trim
+below the capacitors. Its matching is listed below.
 
 ==========================  ================================================
 Part                        Arrangement
@@ -143,30 +155,36 @@ Input pair                  one diffusion of ten fingers of 2 / 1.0 um, in
                             the order dummy A A B B B B A A dummy, with the
                             tail columns at both ends; dummies on tail
 Guard ring                  ptap ring around the pair, tied to vss
-Capacitors, second stage    Cint, Clow, Mlow, Mequal, Mpre, Mreset and the
-                            latch mirrored about the cell's vertical axis
+Capacitors, second stage    Clow, Mlow, Mequal, Mpre, Mreset and the latch
+                            mirrored about the cell's vertical axis
 Cascodes, release chain     cascodes mirrored beside the pair's guard ring;
                             release on its own track to both Mpre gates
-Integration-node wiring     9.57 fF on di_p and 9.58 fF on di_n, extracted
-Ports                       every port and di_p, di_n, low_p, low_n labelled
-                            on metal in the top cell
+Offset trim                 bank p and bank n mirror images about the axis,
+                            in rows of unit fingers (bits 3 to 0 share the
+                            first row, bits 4 to 6 fill whole rows), the
+                            line inverters, select NORs and bit inverters
+                            below them
+Integration-node wiring     substrate shields between the integration and
+                            control trunks, drawn on both sides
+Ports                       every port, the trim inputs among them, and
+                            di_p, di_n, low_p, low_n labelled on metal in
+                            the top cell
 ==========================  ================================================
 
-The remaining asymmetries are about 0.1 fF each: the tail couples 0.92 fF
-to inp and 0.79 fF to inn, and the control trunks and the fast-tail gate
-sit on one side. The picture below was made by ``make -C layout
-layout-png``.
+The picture below was made by ``make -C layout layout-png``.
 
 .. image:: sar_comparator_layout.png
 
 The layout passes the kit's KLayout DRC deck and matches the schematic in
-LVS (35 devices, 9 ports) as signed off by signoff/sar_comparator.toml.
-The project's own script, layout/rule_check.py, measures LU.b and the
-wide-metal spacing rules on it as a command bench (own rows layout_lu_b
-and layout_wide_metal_space). The kit's deck also holds both rules. In one
-run of the deck on small test layouts built for the script, it reported no
-violation for a short space between two wide lines and passed an N+ area of
-which only part lay within 20 um of a tie, where the script reported both.
+LVS, as signed off by signoff/sar_comparator.toml. The project's own
+script, layout/rule_check.py, measures LU.b and the wide-metal spacing
+rules on it (own rows layout_lu_b and layout_wide_metal_space). The
+sign-off tool takes no bench that reads a layout, so those rows stand open
+in signoff/pending and ``make rules`` runs the script in CI. The kit's
+deck also holds both rules. In one run of the deck on small test layouts
+built for the script, it reported no violation for a short space between
+two wide lines and passed an N+ area of which only part lay within 20 um
+of a tie, where the script reported both.
 
 6 Problems met
 ==============
@@ -192,10 +210,11 @@ redirection                                 control language
 7 Open items
 ============
 
-The low-noise mode has no offset or decision row. Its decision takes 5.0 ns
-at the typical corner on the schematic of the first circuit, so a
-low-noise bench must read the decision later than the 6 ns after the edge
-that the fast-mode benches use.
+The low-noise mode has no row of its own for the untrimmed offset or the
+decision time. The trim-weight bisections read its decision 20 ns after
+the evaluation edge at 8 MHz, against 6 ns in the fast-mode benches.
 
-The trip shift after the MSB step misses its own row at two corner
-crossings (Nyala-SAR corner crossings, section 3).
+The trip shift after the MSB step holds its row with the least margin of
+the comparator's rows: 0.032 LSB at slow in the quoted run, and 0.042 and
+0.050 LSB in two other clean-clone runs of the same circuit (design notes,
+section 7.8).

@@ -33,6 +33,10 @@ its integration nodes) takes the code of the mode in use.
  clk, cal ──► sar_ctrl (SystemVerilog) ── sample, park, comp_en, lownoise, trim[7:0], up/dn[8:0] x2, data[9:0], valid, cal_busy ◄──┘
 ```
 
+Rsrc is the source resistance, 500 ohm per side in every conversion bench,
+and the source must settle the array within the track cycles (Nyala-SAR
+datasheet, section 4).
+
 ## Results
 
 The figures below come from the sign-off run made by `.ci/run` on a clean
