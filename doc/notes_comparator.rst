@@ -45,8 +45,8 @@ every bench simulates its extracted netlist.
 The offset trim, sar_comp_trim, hangs a bank of NMOS gate capacitors on
 each integration node under a sign-magnitude code. Its bit lines change
 only with the code, so its units are part of the integration capacitance
-in both modes. The datasheet gives its code and weights (Nyala-SAR
-datasheet, section 4.3).
+in both modes. Its code and weights are given in the Nyala-SAR datasheet,
+section 4.3.
 
 Both cells are xschem schematics drawn with wires, with the reason for
 each size beside its device, and are their own sources. The trim's
@@ -214,7 +214,7 @@ The low-noise mode has no row of its own for the untrimmed offset or the
 decision time. The trim-weight bisections read its decision 20 ns after
 the evaluation edge at 8 MHz, against 6 ns in the fast-mode benches.
 
-The trip shift after the MSB step holds its row with the least margin of
-the comparator's rows: 0.032 LSB at slow in the quoted run, and 0.042 and
-0.050 LSB in two other clean-clone runs of the same circuit (design notes,
+The trip shift after the MSB step at slow read 0.032 LSB in the quoted run
+and 0.042 and 0.050 LSB in two other clean-clone runs of the same circuit,
+against its 0.05 LSB, so its margin rests on one run (design notes,
 section 7.8).
