@@ -17,10 +17,10 @@ plates of a binary capacitor DAC with Vcm-based switching by two
 bootstrapped NMOS switches. A double-tail dynamic comparator switches its
 integration capacitance and tail current with the mode, so that low-noise
 mode integrates about five and a half times longer and its noise falls to
-0.54 to 0.59 of the fast mode's. The conversion control, sar_ctrl, is
-synthesisable SystemVerilog and is placed and routed on the PDK's standard
-cells. Every analog leaf cell is drawn in Magic and signed off on its
-extracted netlist.
+0.54 to 0.59 of the fast mode's (section 5). The conversion control,
+sar_ctrl, is synthesisable SystemVerilog and is placed and routed on the
+PDK's standard cells. Every analog leaf cell is drawn in Magic and signed
+off on its extracted netlist.
 
 2 Pins
 ======

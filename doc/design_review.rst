@@ -432,4 +432,4 @@ that the datasheet quotes.
      - minor
      - The datasheet states the benches' 500 ohm per side and the 3.2 pF
        per side to settle in four track cycles.
-     - convert_fast, convert_low_noise
+     - convert_fast, convert_low_noise (500 ohm only)

@@ -97,9 +97,9 @@ its trim bank and, in low-noise mode, Clow through Mlow. The trim and its
 wiring add about 42 fF to each node, 23 fF of it to the bank lines
 (Nyala-SAR datasheet, section 7.3). No C_int figure of the drawn circuit
 has been read by an AC probe. Its effect shows in the integration windows
-that comparator_noise measures, 1.08 ns in fast mode and 5.82 ns in
-low-noise mode at the fast corner, whose ratio is the window row of
-section 4.
+that comparator_noise measures on the extracted comparator, 1.08 ns in
+fast mode and 5.82 ns in low-noise mode at the fast corner in the run of
+section 4, whose ratio is the window row there.
 
 4 Results
 =========
@@ -214,7 +214,8 @@ The low-noise mode has no row of its own for the untrimmed offset or the
 decision time. The trim-weight bisections read its decision 20 ns after
 the evaluation edge at 8 MHz, against 6 ns in the fast-mode benches.
 
-The trip shift after the MSB step at slow read 0.032 LSB in the quoted run
-and 0.042 and 0.050 LSB in two other clean-clone runs of the same circuit,
-against its 0.05 LSB, so its margin rests on one run (design notes,
-section 7.8).
+The trip shift after the MSB step at slow, extracted, read 0.0324 LSB in
+the quoted run, 0.0416 LSB (revision 673e1b5), 0.0502 LSB (revision
+012aa9f) and 0.0398 LSB (revision a8bd4f8) in other clean-clone runs of
+the same circuit, against its 0.05 LSB. One of the four is over the row,
+and the cause of the spread is not isolated (design notes, section 7.8).
