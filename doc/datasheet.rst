@@ -614,8 +614,8 @@ The following items are open.
 - The trim meets its range and step rows with little to spare (12.50 mV
   against 12 mV in low-noise mode at slow, 0.367 mV against 0.4 mV in
   fast mode at fast). Seven magnitude bits leave no room for both.
-- The trip shift after the MSB step at slow read 0.032, 0.042 and 0.050
-  LSB in three clean-clone runs of the same circuit, against 0.05 LSB
+- The trip shift after the MSB step at slow read 0.032, 0.042, 0.050 and
+  0.040 LSB in four clean-clone runs of the same circuit, against 0.05 LSB
   and up from 0.025 LSB before the trim (design notes, section 7.8).
 - The comparator is extracted with its parallel fingers merged by the
   project's own step (design notes, section 7.1); signoff matches that

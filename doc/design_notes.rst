@@ -629,9 +629,10 @@ Cint, so the window is longer and the tail's kick on the top plates lasts
 longer into it. When the trimmed context bench first added its planted
 offset as a 0 V source in the shared deck, the row read 0.0502 LSB (the
 run of revision 012aa9f), and with the deck as in 673e1b5 again it read
-0.0324 LSB (the run of revision 2329b04). The circuit was the same in all
-three, and the other transistor figures moved too, by a few microvolts,
-so the extracted netlists or the runs' numerics differ from run to run;
-the cause was not isolated. The row stands met in the quoted run, with
-a spread of about 0.018 LSB between runs as its only margin, and the
-datasheet lists it among the open items.
+0.0324 LSB (the run of revision 2329b04). A later clean-clone run of
+revision a8bd4f8, which changed documents alone, read 0.0398 LSB. The
+circuit was the same in all four, and the other transistor figures moved
+too, by a few microvolts, so the extracted netlists or the runs' numerics
+differ from run to run; the cause was not isolated. The row stands met
+in the quoted run, with a spread of about 0.018 LSB between runs as its
+only margin, and the datasheet lists it among the open items.

@@ -214,8 +214,7 @@ The low-noise mode has no row of its own for the untrimmed offset or the
 decision time. The trim-weight bisections read its decision 20 ns after
 the evaluation edge at 8 MHz, against 6 ns in the fast-mode benches.
 
-The trip shift after the MSB step at slow, extracted, read 0.0324 LSB in
-the quoted run, 0.0416 LSB (revision 673e1b5), 0.0502 LSB (revision
-012aa9f) and 0.0398 LSB (revision a8bd4f8) in other clean-clone runs of
-the same circuit, against its 0.05 LSB. One of the four is over the row,
-and the cause of the spread is not isolated (design notes, section 7.8).
+The trip shift after the MSB step at slow, extracted, moves between
+clean-clone runs of the same circuit, and one run read it over its
+0.05 LSB. The readings and what is known of the cause are in the design
+notes, section 7.8.
